@@ -1,0 +1,83 @@
+* frictiongain distortion at both ends of the control range
+.include ../spice/frictiongain.spice
+.param vicm=0.9
+
+vdd vdd 0 {vdd}
+vref vref 0 1.2
+vctrl vctrl 0 1.5
+vicm icm 0 {vicm}
+vdiff diff 0 dc 0 ac 1 sin(0 1m 1k)
+einp inp_s icm diff 0 0.5
+einn inn_s icm diff 0 -0.5
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+ibias ib 0 1u
+xdut vdd 0 inp inn outp outn vctrl vref ib frictiongain
+cload_p outp 0 2p
+cload_n outn 0 2p
+
+.control
+set num_threads=1
+
+* maximum gain: size the input for 400 mVpp at the output
+ac lin 1 1k 1k
+let gain_max = mag(v(outp) - v(outn))
+let amplitude = 0.2/gain_max
+set drive = $&amplitude
+alter @vdiff[sin] = [ 0 $drive 1k ]
+tran 2u 6m 4m 2u
+let vout = v(outp) - v(outn)
+linearize vout
+
+* correct the drive once for compression, then run again
+let swing = vecmax(vout) - vecmin(vout)
+let amplitude = $drive*0.4/swing
+alter @vdiff[sin] = [ 0 $&amplitude 1k ]
+tran 2u 6m 4m 2u
+let vout = v(outp) - v(outn)
+linearize vout
+
+* take harmonics 1 to 10 over exactly two periods
+let last = length(vout) - 2
+let vwin = vout[0,last]
+let twin = time[0,last]
+let harmonics = 0
+foreach k 1 2 3 4 5 6 7 8 9 10
+  let part_cos = 2*mean(vwin*cos(2*pi*$k*1k*twin))
+  let part_sin = 2*mean(vwin*sin(2*pi*$k*1k*twin))
+  let power_k = part_cos^2 + part_sin^2
+  if $k = 1
+    let fundamental = sqrt(power_k)
+  else
+    let harmonics = harmonics + power_k
+  end
+end
+let max_gain_pct = 100*sqrt(harmonics)/fundamental
+let max_gain_out_mvpp = 2000*fundamental
+echo max_gain_out_mvpp = $&max_gain_out_mvpp
+echo max_gain_pct = $&max_gain_pct
+
+* minimum gain: 200 mVpp differential at the input
+alter vctrl dc = 0.9
+alter @vdiff[sin] = [ 0 0.1 1k ]
+tran 2u 6m 4m 2u
+let vout = v(outp) - v(outn)
+linearize vout
+let last = length(vout) - 2
+let vwin = vout[0,last]
+let twin = time[0,last]
+let harmonics = 0
+foreach k 1 2 3 4 5 6 7 8 9 10
+  let part_cos = 2*mean(vwin*cos(2*pi*$k*1k*twin))
+  let part_sin = 2*mean(vwin*sin(2*pi*$k*1k*twin))
+  let power_k = part_cos^2 + part_sin^2
+  if $k = 1
+    let fundamental = sqrt(power_k)
+  else
+    let harmonics = harmonics + power_k
+  end
+end
+let min_gain_pct = 100*sqrt(harmonics)/fundamental
+echo min_gain_pct = $&min_gain_pct
+.endc
+.end
