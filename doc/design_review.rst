@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan of frictiongain was reviewed before design work by reviewers who had only the specification and the plan, and a second time later by reading alone. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Rows and benches named here run in CI through ``signoff run signoff/frictiongain.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - R2 tapped at its midpoint for the common-mode sense pinches off at maximum gain: 0.13 V of overdrive against 100 mV across each half, 8% to 16% THD estimated.
+     - serious
+     - R2 is one symmetric stack between the outputs in a p-well at vcm. Each common-mode loop senses the outputs with two PMOS pairs against vcm. The second cell's R2 has its own line.
+     - row thd_max_gain at every corner, rows r2a_floor and r2b_floor from the split bench
+   * - DR2
+     - Output offset fills the second cell's R2 window in mismatch: about 50 mV sigma at the output, 1.9 dB to 4.0 dB of linearity error.
+     - serious
+     - No servo yet. The gain bench prints the output offset of every sample. At tt the 20 samples give -144 mV to +360 mV and a worst linearity of 1.37 dB, inside the limit.
+     - row linearity_mismatch (20 samples) and the offset_mv figure of the gain bench
+   * - DR3
+     - R1 lines centred on a weak-inversion Vgs leave R1 at -0.03 V to +0.03 V of true overdrive at minimum gain, 2.3% to 4.7% THD.
+     - serious
+     - Every line sits on a diode replica of its device at the device's own source potential. R1's replica source is the midpoint of R1 itself. R1p is split in two with its n-well at the midpoint.
+     - row thd_min_gain at every corner, rows r1_floor and r1p_floor from the split bench
+   * - DR4
+     - Lines swinging by unequal fractions of their overdrive give 2.2 dB to 2.8 dB of deviation from the dB-linear fit.
+     - serious
+     - Line swings and centres were set together against simulated cell gains, and the gain bench fits by least squares over the 36 dB window centred on the mid-range gain.
+     - rows linearity and linearity_mismatch
+   * - DR5
+     - With DR1 and DR3 fixed, the range closes at only 36.4 dB at ss_cold under the line cap.
+     - serious
+     - Separate R2 lines for the two cells, R2 in isolated p-wells, and partner devices 0.3 V beyond each line in every triode element, which are part of the baseline.
+     - rows range and range_input_cm at every corner
+   * - DR6
+     - The splitter's NMOS drains cannot reach vg1p, and at ff_hot the vg2 drain has 0.06 V across it.
+     - serious
+     - The pair's drains fold into NMOS mirrors, and every line is driven by a mirrored copy into its own resistor, with a wide sink for vg1p that stays saturated at 0.1 V.
+     - split bench: each line's level and headroom at both control ends, rows line_headroom, line_headroom_min_gain and r1_top
+   * - DR7
+     - No stated crossover for the common-mode loops.
+     - moderate
+     - Tian probe between cm_out and cm_ctl of each cell. The first cell's loop crosses near 1.9 MHz at tt with 75 deg, the second near 300 kHz with 82 deg.
+     - rows cm_phase_margin_cell1 and cm_phase_margin_cell2
+   * - DR8
+     - A sense taken from the R2 midpoint floats at power-up.
+     - moderate
+     - The sense pairs read the outputs directly. The start-up bench ramps the supply, VREF, IBIAS and the inputs from zero with no operating point.
+     - row startup at every corner
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 1
+     - The line limits leave about 37 dB of range at ss_cold. A sweep of the two cells with ideal lines at tt, made while sizing them, reached about 39 dB within the overdrive floors without partner devices, so the case held for the plan.
+     - fixed
+     - Partner devices with gate lines 0.3 V beyond the main line are in the baseline for R1, both R2 and their lines. R1p has no partner because its line cannot go low enough to turn one on. The chain gives 46.6 dB at tt, 50.3 dB at ss_cold and 40.5 dB at ff_hot.
+     - rows range and range_input_cm
+   * - 2
+     - A steering pair loaded by PMOS diode mirrors has no headroom. A deck with that pair, 480 kohm of degeneration and P-unit diodes steered 1.7 nA at VCTRL = 1.5 V at ss_cold and 83 nA at tt, where about 280 nA is needed, so the case held for the plan.
+     - fixed
+     - The pair's drains fold through PMOS sources and cascodes into NMOS mirrors and sit near VDD - 0.2 V. R1 reaches 0.49 V of overdrive at maximum gain at ss_cold.
+     - row r1_top
+   * - 3
+     - R1's replica must follow the input common mode, which a splitter without the inputs cannot see, so the case held for the plan. The suggested replica pair gated by INP and INN was built first and rectified the differential input: its weak-inversion common source moves with the square of the signal, which gave 6.6% THD at minimum gain at tt.
+     - fixed
+     - R1 is split into two halves and the splitter reads their midpoint, which carries the pair's source potential without the signal. The input common-mode tolerance is stated as +/-50 mV.
+     - rows range_input_cm, linearity_input_cm, thd_min_gain_input_cm and thd_max_gain_input_cm at 0.85 V and 0.95 V

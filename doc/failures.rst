@@ -1,0 +1,40 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with its cause and its fix. Figures are from schematic simulations in ngspice.
+
+bias_gen did not start at ss_cold
+    The first cut cascoded the IBIAS input mirror with vbpc, which comes from vbn, which came from that mirror. At ss_cold the block rested at zero current (vbn 0.03 V). The input mirror now has no cascode, so every line follows from IBIAS alone. The cost is about 1% of mirror error.
+
+vg1p compressed near the bottom of its range
+    The vg1p line was pulled down by an N unit, which leaves saturation near 0.13 V. The line ran 0.256 V, 0.145 V, 0.105 V over the control range instead of evenly. A copy of the steered current now feeds a wide master (W=20 L=8) whose twin sinks the line in weak inversion and stays saturated at 0.1 V.
+
+First cell's common-mode loop at 0.3 deg of phase margin
+    The loop drove the whole long output sinks, so the loop-output node carried their large gates and its pole sat under the crossover set by the small output capacitance. Degenerating the sense pairs lowered the crossover, but the systematic sink current error then pulled the output common mode 100 mV low. The sink is now split into a fixed long device and a small controlled device fed from three loop diodes, which gives 69 deg to 79 deg over the corners.
+
+First cell's output common mode 21 mV high
+    The series-stacked tail units carry 0.469 of a unit each, not half, so the output branch carried 0.56 uA while the fixed and controlled sinks took 0.54 uA at balance. The fixed sink was widened to W=1.58 to take the difference.
+
+Input noise 77 uVrms at tt
+    The first cell's output sinks and folding sources ran at 1 uA and low overdrive, and their noise refers to the input through R1. The output branch now carries 0.5 uA, the folding sources run at 0.3 V of overdrive on their own bias, the sinks are long, and the tails are series pairs of units with four times the area. Noise fell to 44 uVrms at tt. It is still 77 uVrms at ss_hot, because R1 grows as mobility falls.
+
+Replica pair on INP and INN
+    The R1 replica's source was first taken from a small replica pair gated by the inputs. In weak inversion its common source moves with the square of the differential input, so vg1n moved at twice the signal frequency and THD at minimum gain was 6.6% at tt. R1 is now split in two and the splitter follows its midpoint, which gave 0.46%.
+
+Second cell's output swing clipped by its cascode
+    Four NC units in parallel as the folding cascode raised the fold node to 0.26 V, and a W=1 L=4 cascode dropped it to 0.13 V, where the sinks left saturation. THD at maximum gain was 1.1% and 2.1%. A W=2 L=2 cascode holds the fold near 0.19 V and gave 0.56% at tt.
+
+Range of 34.6 dB at ss_hot
+    Every line offset was a bias-generator current times a poly resistor, so the lines rose with the high-resistance corner and lost range at their floors. The splitter now takes all its line currents from vcm across an 800 kohm poly resistor, so each offset is a resistor ratio. The range at ss_hot became 41.0 dB.
+
+Replicas at an inversion level of 0.5
+    Replicas sized for zero overdrive at every temperature, with the centre set by a resistor-ratio current instead, spread the floors further over the corners (the first cell's R2 from 0.052 V to 0.151 V at maximum gain) and cut the range at ff_hot to 37.4 dB. The replicas went back to an inversion level of about 2.
+
+THD read through ngspice's fft
+    The first THD bench took ngspice's fft over the last two periods. The fft pads to a power of two, which leaks the fundamental into every bin and read 3.9% where the harmonics gave 1.0%. The bench now takes each harmonic by its own Fourier sum over exactly two periods.
+
+Noise integrated at 20 points a decade
+    ngspice's noise integral over-counts a flat spectrum by 3% at 20 points a decade. The noise bench uses 400 points a decade, which agree with the analytic value to 0.1%.
+
+Gain range lost when the fit window does not fit
+    The gain script first exited with an error when the range was under 36 dB, which made sign-off discard the range and maximum gain of that run too. It now prints them and leaves out only the linearity figure, which sign-off then reports as not measured.
