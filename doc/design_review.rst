@@ -23,7 +23,7 @@ First review
    * - DR2
      - Output offset fills the second cell's R2 window in mismatch: about 50 mV sigma at the output, 1.9 dB to 4.0 dB of linearity error.
      - serious
-     - No servo yet. The gain bench prints the output offset of every sample. At tt the 20 samples give -144 mV to +360 mV and a worst linearity of 1.37 dB, inside the limit.
+     - No servo yet. The gain bench prints the output offset of every sample. At tt the 20 samples give -375 mV to +130 mV and a worst linearity of 1.32 dB, inside the limit.
      - row linearity_mismatch (20 samples) and the offset_mv figure of the gain bench
    * - DR3
      - R1 lines centred on a weak-inversion Vgs leave R1 at -0.03 V to +0.03 V of true overdrive at minimum gain, 2.3% to 4.7% THD.
@@ -48,7 +48,7 @@ First review
    * - DR7
      - No stated crossover for the common-mode loops.
      - moderate
-     - Tian probe between cm_out and cm_ctl of each cell. The first cell's loop crosses near 1.9 MHz at tt with 75 deg, the second near 300 kHz with 82 deg.
+     - Tian probe between cm_out and cm_ctl of each cell. The first cell's loop crosses near 1.9 MHz at tt with 74 deg, the second near 290 kHz with 81 deg.
      - rows cm_phase_margin_cell1 and cm_phase_margin_cell2
    * - DR8
      - A sense taken from the R2 midpoint floats at power-up.
@@ -71,12 +71,12 @@ Second review
    * - 1
      - The line limits leave about 37 dB of range at ss_cold. A sweep of the two cells with ideal lines at tt, made while sizing them, reached about 39 dB within the overdrive floors without partner devices, so the case held for the plan.
      - fixed
-     - Partner devices with gate lines 0.3 V beyond the main line are in the baseline for R1, both R2 and their lines. R1p has no partner because its line cannot go low enough to turn one on. The chain gives 46.6 dB at tt, 50.3 dB at ss_cold and 40.5 dB at ff_hot.
+     - Partner devices with gate lines 0.3 V beyond the main line are in the baseline for R1, both R2 and their lines. R1p has no partner because its line cannot go low enough to turn one on. The chain gives 46.6 dB at tt, 46.8 dB at ss_cold and 41.2 dB at ff_hot.
      - rows range and range_input_cm
    * - 2
      - A steering pair loaded by PMOS diode mirrors has no headroom. A deck with that pair, 480 kohm of degeneration and P-unit diodes steered 1.7 nA at VCTRL = 1.5 V at ss_cold and 83 nA at tt, where about 280 nA is needed, so the case held for the plan.
      - fixed
-     - The pair's drains fold through PMOS sources and cascodes into NMOS mirrors and sit near VDD - 0.2 V. R1 reaches 0.49 V of overdrive at maximum gain at ss_cold.
+     - The pair's drains fold through PMOS sources and cascodes into NMOS mirrors and sit near VDD - 0.2 V. R1 reaches 0.51 V of overdrive at maximum gain at ss_cold and 0.50 V at ss_hot.
      - row r1_top
    * - 3
      - R1's replica must follow the input common mode, which a splitter without the inputs cannot see, so the case held for the plan. The suggested replica pair gated by INP and INN was built first and rectified the differential input: its weak-inversion common source moves with the square of the signal, which gave 6.6% THD at minimum gain at tt.

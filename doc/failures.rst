@@ -16,7 +16,7 @@ First cell's output common mode 21 mV high
     The series-stacked tail units carry 0.469 of a unit each, not half, so the output branch carried 0.56 uA while the fixed and controlled sinks took 0.54 uA at balance. The fixed sink was widened to W=1.58 to take the difference.
 
 Input noise 77 uVrms at tt
-    The first cell's output sinks and folding sources ran at 1 uA and low overdrive, and their noise refers to the input through R1. The output branch now carries 0.5 uA, the folding sources run at 0.3 V of overdrive on their own bias, the sinks are long, and the tails are series pairs of units with four times the area. Noise fell to 44 uVrms at tt. It is still 77 uVrms at ss_hot, because R1 grows as mobility falls.
+    The first cell's output sinks and folding sources ran at 1 uA and low overdrive, and their noise refers to the input through R1. The output branch now carries 0.5 uA, the folding sources run at 0.3 V of overdrive on their own bias, the sinks are long, and the tails are series pairs of units with four times the area. Noise fell to 44 uVrms at tt. It is still above its limit when hot (70.8 uVrms at ss_hot), because R1 grows as mobility falls.
 
 Replica pair on INP and INN
     The R1 replica's source was first taken from a small replica pair gated by the inputs. In weak inversion its common source moves with the square of the differential input, so vg1n moved at twice the signal frequency and THD at minimum gain was 6.6% at tt. R1 is now split in two and the splitter follows its midpoint, which gave 0.46%.
@@ -29,6 +29,9 @@ Range of 34.6 dB at ss_hot
 
 Replicas at an inversion level of 0.5
     Replicas sized for zero overdrive at every temperature, with the centre set by a resistor-ratio current instead, spread the floors further over the corners (the first cell's R2 from 0.052 V to 0.151 V at maximum gain) and cut the range at ff_hot to 37.4 dB. The replicas went back to an inversion level of about 2.
+
+Floors low when cold
+    With a temperature-flat line offset, the replicas' own overdrive, which is proportional to temperature, set every floor about 45 mV lower at ss_cold than at tt. R1 fell to 0.116 V at minimum gain and THD at minimum gain to 1.16% at ss_cold. The reference resistor now sees vcm less the difference of two PMOS source-gate voltages at densities about 24 to 1, a step proportional to temperature, so the line offsets grow when cold. R1 now sits at 0.132 V at ss_cold and THD at minimum gain at 0.85%. The range at ff_hot rose from 40.5 dB to 41.2 dB.
 
 THD read through ngspice's fft
     The first THD bench took ngspice's fft over the last two periods. The fft pads to a power of two, which leaks the fundamental into every bin and read 3.9% where the harmonics gave 1.0%. The bench now takes each harmonic by its own Fourier sum over exactly two periods.

@@ -178,17 +178,16 @@ C {devices/lab_pin.sym} 240 370 3 1 {name=l19
 lab=ar}
 C {devices/lab_pin.sym} 240 400 0 1 {name=l20
 lab=ar}
-T {follower on vcm, twice the diode for} 151 509 0 0 0.25 0.25 {}
-T {equal density} 151 526 0 0 0.25 0.25 {}
+T {follower on vcm, weak inversion} 151 509 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MRD
-W=20
-L=1
+W=2
+L=2.5
 nf=1
 mult=1
-ad=5.8
-pd=40.58
-as=5.8
-ps=40.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -204,17 +203,17 @@ C {devices/lab_pin.sym} 540 370 3 1 {name=l23
 lab=ar}
 C {devices/lab_pin.sym} 540 400 0 1 {name=l24
 lab=ar}
-T {diode, puts vcm across the reference} 451 509 0 0 0.25 0.25 {}
-T {resistor} 451 526 0 0 0.25 0.25 {}
+T {diode at much higher density, so the} 451 509 0 0 0.25 0.25 {}
+T {resistor sees vcm less a PTAT step} 451 526 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 400 0 0 {name=MRC
-W=20
-L=1
+W=2
+L=2.5
 nf=1
 mult=1
-ad=5.8
-pd=40.58
-as=5.8
-ps=40.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -230,7 +229,7 @@ C {devices/lab_pin.sym} 840 370 3 1 {name=l27
 lab=ar}
 C {devices/lab_pin.sym} 840 400 0 1 {name=l28
 lab=ar}
-T {copy of vcm/Rref} 751 509 0 0 0.25 0.25 {}
+T {copy of the reference current} 751 509 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 400 0 0 {name=MRP
 W=4
 L=8
@@ -1062,14 +1061,14 @@ C {devices/lab_pin.sym} 1140 2800 0 1 {name=l160
 lab=s2r}
 T {replica of the second pair, 0.5 uA} 1051 2909 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 3100 0 0 {name=MRR1P
-W=3.48
+W=2.15
 L=1
 nf=1
 mult=1
-ad=1.0092
-pd=7.54
-as=1.0092
-ps=7.54
+ad=0.6235
+pd=4.88
+as=0.6235
+ps=4.88
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1388,14 +1387,14 @@ C {devices/lab_pin.sym} 840 4000 0 1 {name=l212
 lab=VSS}
 T {partner offset current} 751 4109 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 4000 0 0 {name=MRR1
-W=2.41
+W=1.59
 L=4
 nf=1
 mult=1
-ad=0.6989
-pd=5.4
-as=0.6989
-ps=5.4
+ad=0.4611
+pd=3.76
+as=0.4611
+ps=3.76
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1689,14 +1688,14 @@ C {devices/lab_pin.sym} 840 4900 0 1 {name=l260
 lab=VSS}
 T {partner offset current} 751 5009 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 4900 0 0 {name=MRR2A
-W=11.25
+W=5.77
 L=4
 nf=1
 mult=1
-ad=3.2625
-pd=23.08
-as=3.2625
-ps=23.08
+ad=1.6733
+pd=12.12
+as=1.6733
+ps=12.12
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1714,14 +1713,14 @@ C {devices/lab_pin.sym} 1140 4900 0 1 {name=l264
 lab=yc}
 T {R2 replica diode, isolated p-well} 1051 5009 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 5200 0 0 {name=MRR2B
-W=16.96
+W=5.2
 L=4
 nf=1
 mult=1
-ad=4.9184
-pd=34.5
-as=4.9184
-ps=34.5
+ad=1.508
+pd=10.98
+as=1.508
+ps=10.98
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1815,7 +1814,7 @@ lab=VSS}
 T {complement, holds the replica current} 1051 5309 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 220 5500 0 0 {name=RREF1
 W=0.35
-L=200.0
+L=186.67
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -1828,7 +1827,7 @@ lab=VSS}
 T {reference, 0.5 uA from vcm} 151 5609 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 520 5500 0 0 {name=RREF2
 W=0.35
-L=200.0
+L=186.67
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -1841,364 +1840,351 @@ lab=VSS}
 T {reference, 0.5 uA from vcm} 451 5609 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 820 5500 0 0 {name=RREF3
 W=0.35
-L=200.0
+L=186.67
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 820 5530 1 1 {name=l287
 lab=ref_2}
 C {devices/lab_pin.sym} 820 5470 3 1 {name=l288
-lab=ref_3}
+lab=VSS}
 C {devices/lab_pin.sym} 800 5500 0 0 {name=l289
 lab=VSS}
 T {reference, 0.5 uA from vcm} 751 5609 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 5500 0 0 {name=RREF4
+C {sky130_fd_pr/res_high_po.sym} 1120 5500 0 0 {name=RS1
 W=0.35
-L=200.0
+L=160.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1120 5530 1 1 {name=l290
-lab=ref_3}
+lab=sa}
 C {devices/lab_pin.sym} 1120 5470 3 1 {name=l291
-lab=VSS}
+lab=s_1}
 C {devices/lab_pin.sym} 1100 5500 0 0 {name=l292
 lab=VSS}
-T {reference, 0.5 uA from vcm} 1051 5609 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 220 5800 0 0 {name=RS1
+T {degeneration, sets 0.35 uA of} 1051 5609 0 0 0.25 0.25 {}
+T {steering at 0.3 V} 1051 5626 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 220 5800 0 0 {name=RS2
 W=0.35
 L=160.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 220 5830 1 1 {name=l293
-lab=sa}
-C {devices/lab_pin.sym} 220 5770 3 1 {name=l294
 lab=s_1}
+C {devices/lab_pin.sym} 220 5770 3 1 {name=l294
+lab=s_2}
 C {devices/lab_pin.sym} 200 5800 0 0 {name=l295
 lab=VSS}
 T {degeneration, sets 0.35 uA of} 151 5909 0 0 0.25 0.25 {}
 T {steering at 0.3 V} 151 5926 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 520 5800 0 0 {name=RS2
+C {sky130_fd_pr/res_high_po.sym} 520 5800 0 0 {name=RS3
 W=0.35
 L=160.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 520 5830 1 1 {name=l296
-lab=s_1}
-C {devices/lab_pin.sym} 520 5770 3 1 {name=l297
 lab=s_2}
+C {devices/lab_pin.sym} 520 5770 3 1 {name=l297
+lab=sb}
 C {devices/lab_pin.sym} 500 5800 0 0 {name=l298
 lab=VSS}
 T {degeneration, sets 0.35 uA of} 451 5909 0 0 0.25 0.25 {}
 T {steering at 0.3 V} 451 5926 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 820 5800 0 0 {name=RS3
+C {sky130_fd_pr/res_high_po.sym} 820 5800 0 0 {name=R1N1
 W=0.35
-L=160.0
+L=192.23
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 820 5830 1 1 {name=l299
-lab=s_2}
+lab=vg1n}
 C {devices/lab_pin.sym} 820 5770 3 1 {name=l300
-lab=sb}
+lab=1n_1}
 C {devices/lab_pin.sym} 800 5800 0 0 {name=l301
 lab=VSS}
-T {degeneration, sets 0.35 uA of} 751 5909 0 0 0.25 0.25 {}
-T {steering at 0.3 V} 751 5926 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 5800 0 0 {name=R1N1
+T {vg1n swing, 0.7 of the centre} 751 5909 0 0 0.25 0.25 {}
+T {overdrive} 751 5926 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1120 5800 0 0 {name=R1N2
 W=0.35
-L=179.98
+L=192.23
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1120 5830 1 1 {name=l302
-lab=vg1n}
-C {devices/lab_pin.sym} 1120 5770 3 1 {name=l303
 lab=1n_1}
+C {devices/lab_pin.sym} 1120 5770 3 1 {name=l303
+lab=1n_2}
 C {devices/lab_pin.sym} 1100 5800 0 0 {name=l304
 lab=VSS}
 T {vg1n swing, 0.7 of the centre} 1051 5909 0 0 0.25 0.25 {}
 T {overdrive} 1051 5926 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 220 6100 0 0 {name=R1N2
+C {sky130_fd_pr/res_high_po.sym} 220 6100 0 0 {name=R1N3
 W=0.35
-L=179.98
+L=192.23
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 220 6130 1 1 {name=l305
-lab=1n_1}
-C {devices/lab_pin.sym} 220 6070 3 1 {name=l306
 lab=1n_2}
+C {devices/lab_pin.sym} 220 6070 3 1 {name=l306
+lab=r1top}
 C {devices/lab_pin.sym} 200 6100 0 0 {name=l307
 lab=VSS}
 T {vg1n swing, 0.7 of the centre} 151 6209 0 0 0.25 0.25 {}
 T {overdrive} 151 6226 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 520 6100 0 0 {name=R1N3
+C {sky130_fd_pr/res_high_po.sym} 520 6100 0 0 {name=R1NX1
 W=0.35
-L=179.98
+L=200.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 520 6130 1 1 {name=l308
-lab=1n_2}
+lab=vg1n}
 C {devices/lab_pin.sym} 520 6070 3 1 {name=l309
-lab=r1top}
+lab=1nx_1}
 C {devices/lab_pin.sym} 500 6100 0 0 {name=l310
 lab=VSS}
-T {vg1n swing, 0.7 of the centre} 451 6209 0 0 0.25 0.25 {}
-T {overdrive} 451 6226 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 820 6100 0 0 {name=R1NX1
+T {partner offset, 0.3 V} 451 6209 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 820 6100 0 0 {name=R1NX2
 W=0.35
 L=200.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 820 6130 1 1 {name=l311
-lab=vg1n}
-C {devices/lab_pin.sym} 820 6070 3 1 {name=l312
 lab=1nx_1}
+C {devices/lab_pin.sym} 820 6070 3 1 {name=l312
+lab=1nx_2}
 C {devices/lab_pin.sym} 800 6100 0 0 {name=l313
 lab=VSS}
 T {partner offset, 0.3 V} 751 6209 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 6100 0 0 {name=R1NX2
+C {sky130_fd_pr/res_high_po.sym} 1120 6100 0 0 {name=R1NX3
 W=0.35
 L=200.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1120 6130 1 1 {name=l314
-lab=1nx_1}
-C {devices/lab_pin.sym} 1120 6070 3 1 {name=l315
 lab=1nx_2}
+C {devices/lab_pin.sym} 1120 6070 3 1 {name=l315
+lab=vg1nx}
 C {devices/lab_pin.sym} 1100 6100 0 0 {name=l316
 lab=VSS}
 T {partner offset, 0.3 V} 1051 6209 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 220 6400 0 0 {name=R1NX3
+C {sky130_fd_pr/res_high_po.sym} 220 6400 0 0 {name=R2A1
+W=0.35
+L=174.66
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 220 6430 1 1 {name=l317
+lab=vg2a}
+C {devices/lab_pin.sym} 220 6370 3 1 {name=l318
+lab=2a_1}
+C {devices/lab_pin.sym} 200 6400 0 0 {name=l319
+lab=VSS}
+T {vg2a swing} 151 6509 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 520 6400 0 0 {name=R2A2
+W=0.35
+L=174.66
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 520 6430 1 1 {name=l320
+lab=2a_1}
+C {devices/lab_pin.sym} 520 6370 3 1 {name=l321
+lab=2a_2}
+C {devices/lab_pin.sym} 500 6400 0 0 {name=l322
+lab=VSS}
+T {vg2a swing} 451 6509 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 820 6400 0 0 {name=R2A3
+W=0.35
+L=174.66
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 820 6430 1 1 {name=l323
+lab=2a_2}
+C {devices/lab_pin.sym} 820 6370 3 1 {name=l324
+lab=2a_3}
+C {devices/lab_pin.sym} 800 6400 0 0 {name=l325
+lab=VSS}
+T {vg2a swing} 751 6509 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1120 6400 0 0 {name=R2A4
+W=0.35
+L=174.66
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1120 6430 1 1 {name=l326
+lab=2a_3}
+C {devices/lab_pin.sym} 1120 6370 3 1 {name=l327
+lab=r2atop}
+C {devices/lab_pin.sym} 1100 6400 0 0 {name=l328
+lab=VSS}
+T {vg2a swing} 1051 6509 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 220 6700 0 0 {name=R2AX1
 W=0.35
 L=200.0
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 220 6430 1 1 {name=l317
-lab=1nx_2}
-C {devices/lab_pin.sym} 220 6370 3 1 {name=l318
-lab=vg1nx}
-C {devices/lab_pin.sym} 200 6400 0 0 {name=l319
-lab=VSS}
-T {partner offset, 0.3 V} 151 6509 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 520 6400 0 0 {name=R2A1
-W=0.35
-L=163.08
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 520 6430 1 1 {name=l320
-lab=vg2a}
-C {devices/lab_pin.sym} 520 6370 3 1 {name=l321
-lab=2a_1}
-C {devices/lab_pin.sym} 500 6400 0 0 {name=l322
-lab=VSS}
-T {vg2a swing} 451 6509 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 820 6400 0 0 {name=R2A2
-W=0.35
-L=163.08
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 820 6430 1 1 {name=l323
-lab=2a_1}
-C {devices/lab_pin.sym} 820 6370 3 1 {name=l324
-lab=2a_2}
-C {devices/lab_pin.sym} 800 6400 0 0 {name=l325
-lab=VSS}
-T {vg2a swing} 751 6509 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 6400 0 0 {name=R2A3
-W=0.35
-L=163.08
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1120 6430 1 1 {name=l326
-lab=2a_2}
-C {devices/lab_pin.sym} 1120 6370 3 1 {name=l327
-lab=2a_3}
-C {devices/lab_pin.sym} 1100 6400 0 0 {name=l328
-lab=VSS}
-T {vg2a swing} 1051 6509 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 220 6700 0 0 {name=R2A4
-W=0.35
-L=163.08
-model=res_high_po
-spiceprefix=X
-mult=1}
 C {devices/lab_pin.sym} 220 6730 1 1 {name=l329
-lab=2a_3}
+lab=vg2a}
 C {devices/lab_pin.sym} 220 6670 3 1 {name=l330
-lab=r2atop}
+lab=2ax_1}
 C {devices/lab_pin.sym} 200 6700 0 0 {name=l331
 lab=VSS}
-T {vg2a swing} 151 6809 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 520 6700 0 0 {name=R2AX1
+T {partner offset, 0.3 V} 151 6809 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 520 6700 0 0 {name=R2AX2
 W=0.35
 L=200.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 520 6730 1 1 {name=l332
-lab=vg2a}
-C {devices/lab_pin.sym} 520 6670 3 1 {name=l333
 lab=2ax_1}
+C {devices/lab_pin.sym} 520 6670 3 1 {name=l333
+lab=2ax_2}
 C {devices/lab_pin.sym} 500 6700 0 0 {name=l334
 lab=VSS}
 T {partner offset, 0.3 V} 451 6809 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 820 6700 0 0 {name=R2AX2
+C {sky130_fd_pr/res_high_po.sym} 820 6700 0 0 {name=R2AX3
 W=0.35
 L=200.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 820 6730 1 1 {name=l335
-lab=2ax_1}
-C {devices/lab_pin.sym} 820 6670 3 1 {name=l336
 lab=2ax_2}
+C {devices/lab_pin.sym} 820 6670 3 1 {name=l336
+lab=vg2ax}
 C {devices/lab_pin.sym} 800 6700 0 0 {name=l337
 lab=VSS}
 T {partner offset, 0.3 V} 751 6809 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 6700 0 0 {name=R2AX3
+C {sky130_fd_pr/res_high_po.sym} 1120 6700 0 0 {name=R2B1
+W=0.35
+L=180.96
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1120 6730 1 1 {name=l338
+lab=vg2b}
+C {devices/lab_pin.sym} 1120 6670 3 1 {name=l339
+lab=2b_1}
+C {devices/lab_pin.sym} 1100 6700 0 0 {name=l340
+lab=VSS}
+T {vg2b swing} 1051 6809 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 220 7000 0 0 {name=R2B2
+W=0.35
+L=180.96
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 220 7030 1 1 {name=l341
+lab=2b_1}
+C {devices/lab_pin.sym} 220 6970 3 1 {name=l342
+lab=r2btop}
+C {devices/lab_pin.sym} 200 7000 0 0 {name=l343
+lab=VSS}
+T {vg2b swing} 151 7109 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 520 7000 0 0 {name=R2BX1
 W=0.35
 L=200.0
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1120 6730 1 1 {name=l338
-lab=2ax_2}
-C {devices/lab_pin.sym} 1120 6670 3 1 {name=l339
-lab=vg2ax}
-C {devices/lab_pin.sym} 1100 6700 0 0 {name=l340
-lab=VSS}
-T {partner offset, 0.3 V} 1051 6809 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 220 7000 0 0 {name=R2B1
-W=0.35
-L=179.33
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 220 7030 1 1 {name=l341
-lab=vg2b}
-C {devices/lab_pin.sym} 220 6970 3 1 {name=l342
-lab=2b_1}
-C {devices/lab_pin.sym} 200 7000 0 0 {name=l343
-lab=VSS}
-T {vg2b swing} 151 7109 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 520 7000 0 0 {name=R2B2
-W=0.35
-L=179.33
-model=res_high_po
-spiceprefix=X
-mult=1}
 C {devices/lab_pin.sym} 520 7030 1 1 {name=l344
-lab=2b_1}
+lab=vg2b}
 C {devices/lab_pin.sym} 520 6970 3 1 {name=l345
-lab=r2btop}
+lab=2bx_1}
 C {devices/lab_pin.sym} 500 7000 0 0 {name=l346
 lab=VSS}
-T {vg2b swing} 451 7109 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 820 7000 0 0 {name=R2BX1
+T {partner offset, 0.3 V} 451 7109 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 820 7000 0 0 {name=R2BX2
 W=0.35
 L=200.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 820 7030 1 1 {name=l347
-lab=vg2b}
-C {devices/lab_pin.sym} 820 6970 3 1 {name=l348
 lab=2bx_1}
+C {devices/lab_pin.sym} 820 6970 3 1 {name=l348
+lab=2bx_2}
 C {devices/lab_pin.sym} 800 7000 0 0 {name=l349
 lab=VSS}
 T {partner offset, 0.3 V} 751 7109 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 7000 0 0 {name=R2BX2
+C {sky130_fd_pr/res_high_po.sym} 1120 7000 0 0 {name=R2BX3
 W=0.35
 L=200.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1120 7030 1 1 {name=l350
-lab=2bx_1}
-C {devices/lab_pin.sym} 1120 6970 3 1 {name=l351
 lab=2bx_2}
+C {devices/lab_pin.sym} 1120 6970 3 1 {name=l351
+lab=vg2bx}
 C {devices/lab_pin.sym} 1100 7000 0 0 {name=l352
 lab=VSS}
 T {partner offset, 0.3 V} 1051 7109 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 220 7300 0 0 {name=R2BX3
+C {sky130_fd_pr/res_high_po.sym} 220 7300 0 0 {name=R1P1
 W=0.35
-L=200.0
+L=123.68
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 220 7330 1 1 {name=l353
-lab=2bx_2}
+lab=r1ptop}
 C {devices/lab_pin.sym} 220 7270 3 1 {name=l354
-lab=vg2bx}
+lab=1p_1}
 C {devices/lab_pin.sym} 200 7300 0 0 {name=l355
 lab=VSS}
-T {partner offset, 0.3 V} 151 7409 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 520 7300 0 0 {name=R1P1
+T {vg1p swing} 151 7409 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 520 7300 0 0 {name=R1P2
 W=0.35
-L=115.83
+L=123.68
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 520 7330 1 1 {name=l356
-lab=r1ptop}
-C {devices/lab_pin.sym} 520 7270 3 1 {name=l357
 lab=1p_1}
+C {devices/lab_pin.sym} 520 7270 3 1 {name=l357
+lab=vg1p}
 C {devices/lab_pin.sym} 500 7300 0 0 {name=l358
 lab=VSS}
 T {vg1p swing} 451 7409 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 820 7300 0 0 {name=R1P2
-W=0.35
-L=115.83
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 820 7330 1 1 {name=l359
-lab=1p_1}
-C {devices/lab_pin.sym} 820 7270 3 1 {name=l360
-lab=vg1p}
-C {devices/lab_pin.sym} 800 7300 0 0 {name=l361
-lab=VSS}
-T {vg1p swing} 751 7409 0 0 0.25 0.25 {}
 C {devices/capa.sym} 220 7600 0 0 {name=Cw_vg1n
 m=1
 value=20f}
-C {devices/lab_pin.sym} 220 7570 3 1 {name=l362
+C {devices/lab_pin.sym} 220 7570 3 1 {name=l359
 lab=vg1n}
-C {devices/lab_pin.sym} 220 7630 1 1 {name=l363
+C {devices/lab_pin.sym} 220 7630 1 1 {name=l360
 lab=VSS}
 T {wire load estimate} 151 7709 0 0 0.25 0.25 {}
 C {devices/capa.sym} 520 7600 0 0 {name=Cw_vg2a
 m=1
 value=20f}
-C {devices/lab_pin.sym} 520 7570 3 1 {name=l364
+C {devices/lab_pin.sym} 520 7570 3 1 {name=l361
 lab=vg2a}
-C {devices/lab_pin.sym} 520 7630 1 1 {name=l365
+C {devices/lab_pin.sym} 520 7630 1 1 {name=l362
 lab=VSS}
 T {wire load estimate} 451 7709 0 0 0.25 0.25 {}
 C {devices/capa.sym} 820 7600 0 0 {name=Cw_vg2b
 m=1
 value=20f}
-C {devices/lab_pin.sym} 820 7570 3 1 {name=l366
+C {devices/lab_pin.sym} 820 7570 3 1 {name=l363
 lab=vg2b}
-C {devices/lab_pin.sym} 820 7630 1 1 {name=l367
+C {devices/lab_pin.sym} 820 7630 1 1 {name=l364
 lab=VSS}
 T {wire load estimate} 751 7709 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1120 7600 0 0 {name=Cw_vg1p
 m=1
 value=20f}
-C {devices/lab_pin.sym} 1120 7570 3 1 {name=l368
+C {devices/lab_pin.sym} 1120 7570 3 1 {name=l365
 lab=vg1p}
-C {devices/lab_pin.sym} 1120 7630 1 1 {name=l369
+C {devices/lab_pin.sym} 1120 7630 1 1 {name=l366
 lab=VSS}
 T {wire load estimate} 1051 7709 0 0 0.25 0.25 {}

@@ -18,7 +18,7 @@ INP/INN  +-v-----v-----v-+     |    |    |
                                   own CMFB
 ```
 
-Each triode element is a main device and a partner device whose gate sits 0.3 V lower (0.3 V higher for the PMOS R1p), which stretches the conductance range without more overdrive. Every gate line is centred on a replica of its device and driven by a mirrored copy of the steered current into a poly resistor, with all splitter currents referred to a poly resistor so that each line's overdrive is a resistor ratio. The [datasheet](doc/datasheet.rst) gives the ports, the gain law and the curves.
+Each triode element is a main device and a partner device whose gate sits 0.3 V lower (0.3 V higher for the PMOS R1p), which stretches the conductance range without more overdrive. Every gate line is centred on a replica of its device and driven by a mirrored copy of the steered current into a poly resistor, with all splitter currents referred to a poly resistor so that each line's offset is a resistor ratio. The [datasheet](doc/datasheet.rst) gives the ports, the gain law and the curves.
 
 ## Results
 
@@ -26,23 +26,23 @@ Figures come from `signoff run signoff/frictiongain.toml`, simulated on the sche
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Gain at maximum control | at least 26 dB | 33.1 dB | 29.7 dB (ff_hot) |
-| Gain range | at least 40 dB | 46.6 dB | 40.5 dB (ff_hot) |
-| Gain range, stretch | 50 dB, not binding | 46.6 dB | 40.5 dB (ff_hot), missed |
-| Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.53 dB | 0.95 dB (ss_hot) |
-| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 1.37 dB | |
-| -3 dB bandwidth at maximum gain | at least 40 kHz | 60.8 kHz | 40.2 kHz (ss_hot) |
-| THD, 400 mVpp out, maximum gain | at most 1% | 0.76% | 1.99% (ss_cold), missed |
-| THD, 200 mVpp in, minimum gain | at most 1% | 0.42% | 1.16% (ss_cold), missed |
-| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 44.0 uVrms | 77.5 uVrms (ss_hot), missed |
-| Phase margin, first cell's common-mode loop | at least 50 deg | 74.8 deg | 68.5 deg (ss_cold) |
-| Phase margin, second cell's common-mode loop | at least 50 deg | 81.5 deg | 81.5 deg (ss_hot) |
-| Start-up to both common modes within 20 mV | at most 1000 us | 18.1 us | 19.0 us (ss_cold) |
-| Supply power, idle | at most 60 uW | 48.6 uW | tt only |
-| Transient gain span, control ramped | at least 40 dB | 46.4 dB | 40.3 dB (ff_hot) |
+| Gain at maximum control | at least 26 dB | 32.2 dB | 29.6 dB (ff_hot) |
+| Gain range | at least 40 dB | 46.6 dB | 41.2 dB (ff_hot) |
+| Gain range, stretch | 50 dB, not binding | 46.6 dB | 41.2 dB (ff_hot), missed |
+| Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.71 dB | 1.17 dB (ss_cold) |
+| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 1.32 dB | |
+| -3 dB bandwidth at maximum gain | at least 40 kHz | 69.0 kHz | 43.5 kHz (ss_hot) |
+| THD, 400 mVpp out, maximum gain | at most 1% | 0.97% | 1.54% (ss_hot), missed |
+| THD, 200 mVpp in, minimum gain | at most 1% | 0.46% | 0.85% (ss_cold) |
+| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 42.1 uVrms | 70.8 uVrms (ss_hot), missed |
+| Phase margin, first cell's common-mode loop | at least 50 deg | 74.4 deg | 69.1 deg (ss_cold) |
+| Phase margin, second cell's common-mode loop | at least 50 deg | 81.4 deg | 81.3 deg (ss_hot) |
+| Start-up to both common modes within 20 mV | at most 1000 us | 18.7 us | 19.5 us (ss_hot) |
+| Supply power, idle | at most 60 uW | 46.0 uW | tt only |
+| Transient gain span, control ramped | at least 40 dB | 46.4 dB | 41.0 dB (ff_hot) |
 | Model against transistors | at most 1 dB | not built yet | |
 
-The output offset at maximum gain, printed by the gain bench for each mismatch sample, spans -144 mV to +360 mV over the 20 samples at tt.
+The output offset at maximum gain, printed by the gain bench for each mismatch sample, spans -375 mV to +130 mV over the 20 samples at tt.
 
 ## Using it
 
