@@ -19,7 +19,7 @@ cload_n outn 0 2p
 .control
 set num_threads=1
 
-* maximum gain: size the input for 400 mVpp at the output
+* maximum gain: size the input for 400 mVpp at the output from an AC run
 ac lin 1 1k 1k
 let gain_max = mag(v(outp) - v(outn))
 let amplitude = 0.2/gain_max
@@ -29,55 +29,45 @@ tran 2u 6m 4m 2u
 let vout = v(outp) - v(outn)
 linearize vout
 
-* correct the drive once for compression, then run again
+* correct the drive once for compression
 let swing = vecmax(vout) - vecmin(vout)
 let amplitude = $drive*0.4/swing
-alter @vdiff[sin] = [ 0 $&amplitude 1k ]
-tran 2u 6m 4m 2u
-let vout = v(outp) - v(outn)
-linearize vout
+set drive = $&amplitude
 
-* take harmonics 1 to 10 over exactly two periods
-let last = length(vout) - 2
-let vwin = vout[0,last]
-let twin = time[0,last]
-let harmonics = 0
-foreach k 1 2 3 4 5 6 7 8 9 10
-  let part_cos = 2*mean(vwin*cos(2*pi*$k*1k*twin))
-  let part_sin = 2*mean(vwin*sin(2*pi*$k*1k*twin))
-  let power_k = part_cos^2 + part_sin^2
-  if $k = 1
-    let fundamental = sqrt(power_k)
+* run each end: 1 is maximum gain, 2 is minimum gain with 200 mVpp in
+foreach end 1 2
+  if $end = 2
+    alter vctrl dc = 0.9
+    set drive = 0.1
+  end
+  alter @vdiff[sin] = [ 0 $drive 1k ]
+  tran 2u 6m 4m 2u
+  let vout = v(outp) - v(outn)
+  linearize vout
+
+  * take harmonics 1 to 10 over exactly two periods
+  let last = length(vout) - 2
+  let vwin = vout[0,last]
+  let twin = time[0,last]
+  let harmonics = 0
+  foreach k 1 2 3 4 5 6 7 8 9 10
+    let part_cos = 2*mean(vwin*cos(2*pi*$k*1k*twin))
+    let part_sin = 2*mean(vwin*sin(2*pi*$k*1k*twin))
+    let power_k = part_cos^2 + part_sin^2
+    if $k = 1
+      let fundamental = sqrt(power_k)
+    else
+      let harmonics = harmonics + power_k
+    end
+  end
+  let thd_pct = 100*sqrt(harmonics)/fundamental
+  if $end = 1
+    let max_gain_out_mvpp = 2000*fundamental
+    echo max_gain_out_mvpp = $&max_gain_out_mvpp
+    echo max_gain_pct = $&thd_pct
   else
-    let harmonics = harmonics + power_k
+    echo min_gain_pct = $&thd_pct
   end
 end
-let max_gain_pct = 100*sqrt(harmonics)/fundamental
-let max_gain_out_mvpp = 2000*fundamental
-echo max_gain_out_mvpp = $&max_gain_out_mvpp
-echo max_gain_pct = $&max_gain_pct
-
-* minimum gain: 200 mVpp differential at the input
-alter vctrl dc = 0.9
-alter @vdiff[sin] = [ 0 0.1 1k ]
-tran 2u 6m 4m 2u
-let vout = v(outp) - v(outn)
-linearize vout
-let last = length(vout) - 2
-let vwin = vout[0,last]
-let twin = time[0,last]
-let harmonics = 0
-foreach k 1 2 3 4 5 6 7 8 9 10
-  let part_cos = 2*mean(vwin*cos(2*pi*$k*1k*twin))
-  let part_sin = 2*mean(vwin*sin(2*pi*$k*1k*twin))
-  let power_k = part_cos^2 + part_sin^2
-  if $k = 1
-    let fundamental = sqrt(power_k)
-  else
-    let harmonics = harmonics + power_k
-  end
-end
-let min_gain_pct = 100*sqrt(harmonics)/fundamental
-echo min_gain_pct = $&min_gain_pct
 .endc
 .end
