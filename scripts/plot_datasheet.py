@@ -39,35 +39,31 @@ def main(run, out):
         curves[corner] = read_curve(path)
         print(f"read {path}")
 
+    def save(figure, axis, ylabel, title, name):
+        axis.set_xlabel("VCTRL (V)")
+        axis.set_ylabel(ylabel)
+        axis.set_title(title)
+        axis.grid(True, alpha=0.3)
+        axis.legend()
+        figure.tight_layout()
+        figure.savefig(out / name)
+        print(f"wrote {out / name}")
+
     # Draw the gain law at each corner
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, (vctrl, gain) in curves.items():
         axis.plot(vctrl, gain, label=corner)
-    axis.set_xlabel("VCTRL (V)")
-    axis.set_ylabel("gain at 1 kHz (dB)")
-    axis.set_title("Gain law, schematic, signoff run")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(out / "gain_law.png")
-    print(f"wrote {out / 'gain_law.png'}")
+    save(figure, axis, "gain at 1 kHz (dB)", "Gain law, schematic, signoff run", "gain_law.png")
 
     # Draw the deviation from the fitted line over each corner's window
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, (vctrl, gain) in curves.items():
         inside, residual = window_fit(vctrl, gain)
         axis.plot(vctrl[inside], residual[inside], label=corner)
-    axis.axhline(1.5, color="k", linestyle="--", linewidth=0.8)
-    axis.axhline(-1.5, color="k", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("VCTRL (V)")
-    axis.set_ylabel("deviation from the fitted line (dB)")
-    axis.set_title("dB-linearity over the centred 36 dB window")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(out / "linearity.png")
-    print(f"wrote {out / 'linearity.png'}")
-
+    for limit in (1.5, -1.5):
+        axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
+    save(figure, axis, "deviation from the fitted line (dB)",
+         "dB-linearity over the centred 36 dB window", "linearity.png")
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
