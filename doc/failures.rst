@@ -41,3 +41,13 @@ Noise integrated at 20 points a decade
 
 Gain range lost when the fit window does not fit
     The gain script first exited with an error when the range was under 36 dB, which made sign-off discard the range and maximum gain of that run too. It now prints them and leaves out only the linearity figure, which sign-off then reports as not measured.
+
+THD at maximum gain above 1% at three corners (open)
+    Ideal resistors put in place of each triode device in scratch runs at tt showed that the two R2 stacks give most of the distortion at maximum gain (1.03% fell to 0.58% without the second cell's R2 and to 0.50% without the first cell's), while R1 and R1p give almost none. Three attempts have been made, and the row stays in signoff/pending:
+
+    1. The second cell's R2 floor raised to 0.25 V and the first cell's to 0.10 V: THD 0.91% at tt and 1.30%, 1.44%, 1.16% at ss_cold, ss_hot and ff_hot, with the range at ff_hot down to 39.7 dB.
+    2. A second partner stack on each R2 with both floors raised further: maximum gain fell to 22 dB at ff_hot and THD at tt rose to 1.27%, because the first cell then runs a larger input.
+    3. Longer R2 devices (L=15 and L=20) to win the gain back: the operating point did not converge at ss_cold and one other corner.
+
+R1 at maximum gain is 5.2/gm, not 8/gm
+    With its partner conducting at maximum gain, R1 comes to 222 kohm against a pair gm of 23.4 uS at tt, which is 5.2/gm. The 2/gm term then takes about 2.9 dB off the top of the first cell's law, against 1.9 dB at 8/gm. The range still meets its limit at every corner, and a longer R1 has not been tried yet.
