@@ -42,7 +42,7 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $$(wildcard xschem/$$*.sym) $(XSCHEMRC)
 # Run the whole chain at the typical corner, one bench after another
 typical: $(BENCHES:%=bench-%)
 
-bench-%: netlists
+$(BENCHES:%=bench-%): bench-%: netlists
 	@echo "bench $* at tt"
 	@$(SIGNOFF) sim signoff/frictiongain.toml $* --corner tt --samples 0
 
