@@ -1,8 +1,4 @@
 # Bench measurements against stand-ins with known answers
-#
-# Each bench deck is run by ngspice as written, with the top level swapped for a
-# stand-in of behavioural sources whose figures follow from a formula. signoff
-# supplies vdd and the models in real runs; here the test puts vdd in.
 
 import math
 import re
@@ -22,6 +18,8 @@ BOLTZMANN = 1.380649e-23
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
 
 
+# Run a bench deck as written, with the top level swapped for a stand-in whose
+# figures follow from a formula. signoff puts vdd in on real runs, so this does too.
 def run_bench(tmp_path, bench, stub, params=None, replace=None):
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     assert TOP_INCLUDE in deck, f"{bench}.sp no longer includes the top level as expected"
