@@ -31,7 +31,7 @@ Replicas at an inversion level of 0.5
     Replicas sized for zero overdrive at every temperature, with the centre set by a resistor-ratio current instead, spread the floors further over the corners (the first cell's R2 from 0.052 V to 0.151 V at maximum gain) and cut the range at ff_hot to 37.4 dB. The replicas went back to an inversion level of about 2.
 
 Floors low when cold
-    With a temperature-flat line offset, the replicas' own overdrive, which is proportional to temperature, set every floor about 45 mV lower at ss_cold than at tt. R1 fell to 0.116 V at minimum gain and THD at minimum gain to 1.16% at ss_cold. The reference resistor now sees vcm less the difference of two PMOS source-gate voltages at densities about 24 to 1, a step proportional to temperature, so the line offsets grow when cold. R1 now sits at 0.132 V at ss_cold and THD at minimum gain at 0.85%. The range at ff_hot rose from 40.5 dB to 41.2 dB.
+    With a temperature-flat line offset, the replicas' own overdrive, which is proportional to temperature, set every floor about 45 mV lower at ss_cold than at tt. R1 fell to 0.116 V at minimum gain and THD at minimum gain to 1.16% at ss_cold. The reference resistor now sees vcm less the difference of two PMOS source-gate voltages at densities about 25 to 1, a step proportional to temperature, so the line offsets grow when cold. R1 now sits at 0.132 V at ss_cold and THD at minimum gain at 0.85%. The range at ff_hot rose from 40.5 dB to 41.2 dB.
 
 THD read through ngspice's fft
     The first THD bench took ngspice's fft over the last two periods. The fft pads to a power of two, which leaks the fundamental into every bin and read 3.9% where the harmonics gave 1.0%. The bench now takes each harmonic by its own Fourier sum over exactly two periods.
