@@ -51,3 +51,6 @@ THD at maximum gain above 1% at three corners (open)
 
 R1 at maximum gain is 5.2/gm, not 8/gm
     With its partner conducting at maximum gain, R1 comes to 222 kohm against a pair gm of 23.4 uS at tt, which is 5.2/gm. The 2/gm term then takes about 2.9 dB off the top of the first cell's law, against 1.9 dB at 8/gm. The range still meets its limit at every corner, and a longer R1 has not been tried yet.
+
+Input noise above 50 uVrms when hot (open)
+    Noise is 70.8 uVrms at ss_hot and 52.8 uVrms at ff_hot. At ss_hot the first cell's output sinks give about 45% of the noise power, and its folding sources and tails most of the rest. All of it refers to the input through R1, which grows as mobility falls. One attempt cut the first cell's output branch from 0.56 uA to 0.31 uA, with the common-mode loop trimming a fifth of it. That gave 62.9 uVrms at ss_hot and 47.2 uVrms at ff_hot, but THD at maximum gain at tt rose from 0.97% to 1.03%, so the attempt was not kept.
