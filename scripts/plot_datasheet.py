@@ -4,24 +4,19 @@
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gainfit
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-WINDOW_DB = 36.0
-
-
-def read_curve(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = np.array([[float(cell) for cell in line.split()] for line in handle if line.strip()])
-    return rows[:, names.index("vctrl")], rows[:, names.index("gain_db")]
 
 
 def window_fit(vctrl, gain):
-    middle = (gain[-1] + gain[0]) / 2
-    inside = np.abs(gain - middle) <= WINDOW_DB / 2
-    slope, intercept = np.polyfit(vctrl[inside], gain[inside], 1)
-    return inside, gain - (slope * vctrl + intercept)
+    # Take the same window and line as the gain bench's figures
+    inside, problem = gainfit.select_window(vctrl, gain, gainfit.range_figures(vctrl, gain))
+    if problem:
+        sys.exit(f"plot_datasheet: {problem}")
+    _, residual = gainfit.fit_line(vctrl[inside], gain[inside])
+    return inside, residual
 
 
 def main(run, out):
@@ -36,7 +31,7 @@ def main(run, out):
         path = run / "spec" / "gain" / corner / "gain_curve.txt"
         if not path.exists():
             sys.exit(f"plot_datasheet: {path} is missing; run the sign-off first")
-        curves[corner] = read_curve(path)
+        curves[corner] = gainfit.read_curve(path)
         print(f"read {path}")
 
     def save(figure, axis, ylabel, title, name):
@@ -59,11 +54,12 @@ def main(run, out):
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, (vctrl, gain) in curves.items():
         inside, residual = window_fit(vctrl, gain)
-        axis.plot(vctrl[inside], residual[inside], label=corner)
+        axis.plot(vctrl[inside], residual, label=corner)
     for limit in (1.5, -1.5):
         axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
     save(figure, axis, "deviation from the fitted line (dB)",
          "dB-linearity over the centred 36 dB window", "linearity.png")
+
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
