@@ -15,9 +15,6 @@ TOP_INCLUDE = ".include ../spice/frictiongain.spice"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 BOLTZMANN = 1.380649e-23
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
-
-
 # Run a bench deck as written, with the top level swapped for a stand-in whose
 # figures follow from a formula. signoff puts vdd in on real runs, so this does too.
 def run_bench(tmp_path, bench, stub, params=None, replace=None):
@@ -30,6 +27,7 @@ def run_bench(tmp_path, bench, stub, params=None, replace=None):
     for old, new in (replace or {}).items():
         assert old in deck, f"{old!r} is not in {bench}.sp"
         deck = deck.replace(old, new)
+    assert shutil.which("ngspice"), "ngspice is needed to run the benches"
     path = tmp_path / f"{bench}.sp"
     path.write_text(deck)
     print(f"running {bench}.sp on {stub} with {params or {}}")
