@@ -38,10 +38,10 @@ es_r2a s_r2a 0 xdut.xcore.xcell1.r2m 0 1
 es_r2b s_r2b 0 xdut.xcore.xcell2.r2m1 0 1
 es_r1p s_r1p 0 xdut.xcore.xcell2.r1m 0 1
 es_vcm b_vcm 0 xdut.xcore.vcm 0 1
-xt_r1 g_r1 s_r1 0 sense ntest w=0.5 l=10
-xt_r1x g_r1x s_r1 0 sense ntest w=0.5 l=10
-xt_r2a g_r2a s_r2a b_vcm sense ntest w=0.42 l=12
-xt_r2ax g_r2ax s_r2a b_vcm sense ntest w=0.42 l=12
+xt_r1 g_r1 s_r1 0 sense ntest w=1 l=10
+xt_r1x g_r1x s_r1 0 sense ntest w=1 l=10
+xt_r2a g_r2a s_r2a b_vcm sense ntest w=0.84 l=12
+xt_r2ax g_r2ax s_r2a b_vcm sense ntest w=0.84 l=12
 xt_r2b g_r2b s_r2b b_vcm sense ntest w=0.42 l=17
 xt_r2bx g_r2bx s_r2b b_vcm sense ntest w=0.42 l=17
 xt_r1p g_r1p s_r1p s_r1p sense ptest w=1 l=3.5

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {frictiongain bias generator} -97.5 -150 0 0 0.6 0.6 {}
-T {first drawn by tools/draw_leaf.py from the SPICE sketch bias_gen.spice; edited by hand since} -97.5 -100 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1
 lab=VDD
 sim_pinnumber=1}
