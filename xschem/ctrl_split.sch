@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {control splitter with replica-centred gate lines} -69 -150 0 0 0.6 0.6 {}
-T {first drawn by tools/draw_leaf.py from the SPICE sketch ctrl_split.spice; edited by hand since} -69 -100 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1
 lab=VDD
 sim_pinnumber=1}
@@ -2093,7 +2092,7 @@ lab=VSS}
 T {vg2b swing} 151 7109 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 520 7000 0 0 {name=R2BX1
 W=0.35
-L=200.0
+L=266.67
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -2103,10 +2102,10 @@ C {devices/lab_pin.sym} 520 6970 3 1 {name=l345
 lab=2bx_1}
 C {devices/lab_pin.sym} 500 7000 0 0 {name=l346
 lab=VSS}
-T {partner offset, 0.3 V} 451 7109 0 0 0.25 0.25 {}
+T {partner offset, 0.4 V, off at maximum gain} 451 7109 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 820 7000 0 0 {name=R2BX2
 W=0.35
-L=200.0
+L=266.67
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -2116,10 +2115,10 @@ C {devices/lab_pin.sym} 820 6970 3 1 {name=l348
 lab=2bx_2}
 C {devices/lab_pin.sym} 800 7000 0 0 {name=l349
 lab=VSS}
-T {partner offset, 0.3 V} 751 7109 0 0 0.25 0.25 {}
+T {partner offset, 0.4 V, off at maximum gain} 751 7109 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 7000 0 0 {name=R2BX3
 W=0.35
-L=200.0
+L=266.67
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {second gain cell, PMOS input} -69 -150 0 0 0.6 0.6 {}
-T {first drawn by tools/draw_leaf.py from the SPICE sketch vga_cell_p.spice; edited by hand since} -69 -100 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1
 lab=VDD
 sim_pinnumber=1}
@@ -511,14 +510,14 @@ C {devices/lab_pin.sym} 540 1300 0 1 {name=l72
 lab=ctb}
 T {sense pair, reference side} 451 1409 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 1600 0 0 {name=MF1A
-W=2
-L=8
+W=3.6
+L=16
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.044
+pd=7.78
+as=1.044
+ps=7.78
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -534,16 +533,16 @@ C {devices/lab_pin.sym} 240 1630 1 1 {name=l75
 lab=VSS}
 C {devices/lab_pin.sym} 240 1600 0 1 {name=l76
 lab=VSS}
-T {folding sink, fixed part} 151 1709 0 0 0.25 0.25 {}
+T {folding sink, fixed part, L=16 for offset} 151 1709 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=MF2A
-W=2
-L=8
+W=3.6
+L=16
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.044
+pd=7.78
+as=1.044
+ps=7.78
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -559,7 +558,7 @@ C {devices/lab_pin.sym} 540 1630 1 1 {name=l79
 lab=VSS}
 C {devices/lab_pin.sym} 540 1600 0 1 {name=l80
 lab=VSS}
-T {folding sink, fixed part} 451 1709 0 0 0.25 0.25 {}
+T {folding sink, fixed part, L=16 for offset} 451 1709 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1600 0 0 {name=MSA
 W=2
 L=8
@@ -587,14 +586,14 @@ lab=VSS}
 T {folding sink, common-mode controlled} 751 1709 0 0 0.25 0.25 {}
 T {part} 751 1726 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 1600 0 0 {name=MF1B
-W=2
-L=8
+W=3.6
+L=16
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.044
+pd=7.78
+as=1.044
+ps=7.78
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -610,16 +609,16 @@ C {devices/lab_pin.sym} 1140 1630 1 1 {name=l87
 lab=VSS}
 C {devices/lab_pin.sym} 1140 1600 0 1 {name=l88
 lab=VSS}
-T {folding sink, fixed part} 1051 1709 0 0 0.25 0.25 {}
+T {folding sink, fixed part, L=16 for offset} 1051 1709 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 1900 0 0 {name=MF2B
-W=2
-L=8
+W=3.6
+L=16
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.044
+pd=7.78
+as=1.044
+ps=7.78
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -635,7 +634,7 @@ C {devices/lab_pin.sym} 240 1930 1 1 {name=l91
 lab=VSS}
 C {devices/lab_pin.sym} 240 1900 0 1 {name=l92
 lab=VSS}
-T {folding sink, fixed part} 151 2009 0 0 0.25 0.25 {}
+T {folding sink, fixed part, L=16 for offset} 151 2009 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1900 0 0 {name=MSB
 W=2
 L=8
