@@ -9,6 +9,8 @@ PDK ?= sky130A
 PYTHON ?= python3
 XSCHEM ?= xschem
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+TYPICAL_OUT ?= build/signoff/typical
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLIST_DIR := build/netlist
 
@@ -17,13 +19,16 @@ NETLIST_DIR := build/netlist
 XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists typical $(BENCHES:%=bench-%) signoff test test-tools plots clean
+.PHONY: all netlists views typical $(BENCHES:%=bench-%) crossings signoff test test-tools plots clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: netlists
+all: views
 
 netlists: $(LEAVES:%=$(NETLIST_DIR)/%.spice)
+
+# Every view that the benches simulate: the leaf netlists and the drawn first cell
+views: netlists layout
 
 # Netlist one leaf
 # An xschem/NAME.sym, once drawn, sets the port order, so it is a prerequisite when present.
@@ -40,14 +45,34 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $$(wildcard xschem/$$*.sym) $(XSCHEMRC)
 	  || { echo "$@: no .subckt $* ... .ends block" >&2; rm -f $@; exit 1; }
 
 # Run the whole chain at the typical corner, one bench after another
-typical: $(BENCHES:%=bench-%)
+# A missed row that stands in signoff/pending does not stop the run, a failed run does.
+TYPICAL := $(PYTHON) scripts/typical.py --signoff "$(SIGNOFF)" --jobs $(JOBS) --out $(TYPICAL_OUT)
 
-$(BENCHES:%=bench-%): bench-%: netlists
-	@echo "bench $* at tt"
-	@$(SIGNOFF) sim signoff/frictiongain.toml $* --corner tt --samples 0
+typical: views
+	@$(TYPICAL) $(BENCHES)
+
+$(BENCHES:%=bench-%): bench-%: views
+	@$(TYPICAL) $*
+
+# Run each block's shortest benches at the crossings of the specified ranges, then tabulate
+# signoff exits 1 for a missed row too, so a failed run is caught by the table script,
+# which needs every value at every crossing.
+CROSSINGS_CONFIG := crossings/frictiongain.crossings.toml
+CROSSINGS := ss_hv_cold,ff_lv_cold,ff_lv_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_rclow_cold,ff_rchigh_hot
+CROSSINGS_BENCHES := gain ac thd noise cmloop startup split
+CROSSINGS_OUT ?= build/signoff/crossings
+CROSSINGS_DOC ?= doc/crossings.rst
+CROSSINGS_SIM := $(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS) --samples 0
+
+crossings: views
+	@$(CROSSINGS_SIM) -j $(JOBS) --out $(CROSSINGS_OUT); status=$$?; \
+	  if [ $$status -gt 1 ]; then echo "crossings: signoff exited $$status" >&2; exit 1; fi
+	@$(PYTHON) scripts/crossings_table.py $(CROSSINGS_DOC) --config $(CROSSINGS_CONFIG) \
+	  --values $(CROSSINGS_OUT)/spec/values.csv --corners $(CROSSINGS) \
+	  --benches "$(CROSSINGS_BENCHES)" --command "$(CROSSINGS_SIM)"
 
 # Run the sign-off of every configuration at every corner
-signoff: netlists
+signoff: views
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -67,3 +92,25 @@ plots:
 
 clean:
 	rm -rf build
+
+# Draw the first gain cell in Magic
+# The kit's device generators place the devices; the script wires them and checks a flat copy.
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_DIR := build/layout
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-plot
+
+layout:
+	@mkdir -p $(LAYOUT_DIR)
+	@rm -f $(LAYOUT_DIR)/*.mag $(LAYOUT_DIR)/vga_cell_n.gds
+	@echo "layout layout/vga_cell_n.tcl -> $(LAYOUT_DIR)/vga_cell_n.gds"
+	@LAYOUT_OUT=$(LAYOUT_DIR) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vga_cell_n.tcl \
+	  </dev/null 2>&1 | grep -E '^vga_cell_n:|rror'
+	@test -s $(LAYOUT_DIR)/vga_cell_n.gds || { echo "layout: Magic wrote no GDS" >&2; exit 1; }
+
+# Picture of the drawn cell for the documents
+layout-plot: layout
+	$(LAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT_DIR)/vga_cell_n.gds doc/img/vga_cell_n_layout.png \
+	  --layers $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp

@@ -25,14 +25,25 @@ let gain_max = mag(v(outp) - v(outn))
 let amplitude = 0.2/gain_max
 set drive = $&amplitude
 alter @vdiff[sin] = [ 0 $drive 1k ]
-tran 2u 6m 4m 2u
+* Each run starts from the operating point, so 1 ms settles it: 4 ms gave the same
+* figures to six digits at ss_hot with the first cell extracted.
+tran 2u 3m 1m 2u
 let vout = v(outp) - v(outn)
 linearize vout
 
-* correct the drive once for compression
-let swing = vecmax(vout) - vecmin(vout)
-let amplitude = $drive*0.4/swing
-set drive = $&amplitude
+* correct the drive for compression until the output is within 0.1% of 400 mVpp
+repeat 5
+  let swing = vecmax(vout) - vecmin(vout)
+  let amplitude = $drive*0.4/swing
+  set drive = $&amplitude
+  if abs(swing - 0.4) < 0.0004
+    break
+  end
+  alter @vdiff[sin] = [ 0 $drive 1k ]
+  tran 2u 3m 1m 2u
+  let vout = v(outp) - v(outn)
+  linearize vout
+end
 
 * run each end: 1 is maximum gain, 2 is minimum gain with 200 mVpp in
 foreach end 1 2
@@ -41,7 +52,7 @@ foreach end 1 2
     set drive = 0.1
   end
   alter @vdiff[sin] = [ 0 $drive 1k ]
-  tran 2u 6m 4m 2u
+  tran 2u 3m 1m 2u
   let vout = v(outp) - v(outn)
   linearize vout
 
@@ -62,7 +73,7 @@ foreach end 1 2
   end
   let thd_pct = 100*sqrt(harmonics)/fundamental
   if $end = 1
-    let max_gain_out_mvpp = 2000*fundamental
+    let max_gain_out_mvpp = 1000*(vecmax(vwin) - vecmin(vwin))
     echo max_gain_out_mvpp = $&max_gain_out_mvpp
     echo max_gain_pct = $&thd_pct
   else

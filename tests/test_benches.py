@@ -86,12 +86,14 @@ def test_thd_of_a_known_cubic(tmp_path):
                                 {"gain_at_min": -8, "slope": 80, "cubic": cubic, "cubic_low": cubic_low})
     assert result.returncode == 0
 
-    # Repeat the deck's drive setting: 0.2 V over the small-signal gain, then one
-    # correction to 400 mVpp from the peak-to-peak of the first run
+    # The deck corrects its drive until the output is 400 mVpp, so solve for that drive
     high = 10 ** (40 / 20)
     drive = 0.2 / high
-    swing = 2 * abs(high * drive + cubic * drive**3)
-    drive = drive * 0.4 / swing
+    for _ in range(50):
+        swing = 2 * abs(high * drive + cubic * drive**3)
+        drive = drive * 0.4 / swing
+    assert 2 * abs(high * drive + cubic * drive**3) == pytest.approx(0.4, rel=1e-6)
+    assert figures["max_gain_out_mvpp"] == pytest.approx(400, rel=0.002)
     assert figures["max_gain_pct"] == pytest.approx(cubic_thd(high, cubic, drive), rel=0.02)
 
     low = 10 ** (-8 / 20)
@@ -156,15 +158,51 @@ def test_cmloop_margins_of_known_loops(tmp_path, first, second):
     assert figures["pm_cell2_deg"] == pytest.approx(expected2, abs=1.0)
 
 
-# startup: the later of two known settling times, in both orders
-@pytest.mark.parametrize("tau1, tau2", [(50e-6, 20e-6), (20e-6, 50e-6)])
-def test_startup_takes_the_later_loop(tmp_path, tau1, tau2):
-    result, figures = run_bench(tmp_path, "startup", "stub_startup.spice",
-                                {"tau1": tau1, "tau2": tau2})
+# startup: settling against each common mode's own final value, in both orders
+# Each cell is (tau, step at 10 us, steady offset from vcm). The offsets differ in sign
+# and the negative one is larger, so the magnitude figure must take abs() before max().
+SLOW = (50e-6, 0.3, 0.012)
+FAST = (20e-6, -0.4, -0.018)
+
+
+def startup_params(first, second, **more):
+    params = {}
+    for cell, (tau, step, offset) in (("1", first), ("2", second)):
+        params.update({f"tau{cell}": tau, f"step{cell}": step, f"offset{cell}": offset})
+    return {**params, **more}
+
+
+@pytest.mark.parametrize("first, second", [(SLOW, FAST), (FAST, SLOW)], ids=["first-slow", "second-slow"])
+def test_startup_settles_to_its_own_final_value(tmp_path, first, second):
+    result, figures = run_bench(tmp_path, "startup", "stub_startup.spice", startup_params(first, second))
     assert result.returncode == 0
-    expected = (10e-6 + max(tau1, tau2) * math.log(0.3 / 0.02)) * 1e6
-    assert figures["settle_us"] == pytest.approx(expected, rel=0.01)
-    assert figures["final_error_mv"] < 1
+
+    # Measure 20 mV from the final value, where a reading against vcm would give 191 us
+    expected = max(10e-6 + tau * math.log(abs(step) / 0.02) for tau, step, _ in (first, second)) * 1e6
+    assert expected == pytest.approx(145.40, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(expected, rel=0.002)
+
+    assert figures["cm_error_cell1_mv"] == pytest.approx(1000 * first[2], abs=0.01)
+    assert figures["cm_error_cell2_mv"] == pytest.approx(1000 * second[2], abs=0.01)
+    assert figures["cm_error_mv"] == pytest.approx(18.0, abs=0.01)
+
+
+# a common mode that still moves at the end has no final value, so nothing is printed
+def test_startup_without_a_final_value_fails(tmp_path):
+    result, figures = run_bench(tmp_path, "startup", "stub_startup.spice",
+                                startup_params(SLOW, FAST, ripple=0.005))
+    assert "still moves" in result.stdout
+    assert figures["drift_mv"] == pytest.approx(10.0, abs=0.1)
+    for name in ("settle_us", "cm_error_cell1_mv", "cm_error_cell2_mv", "cm_error_mv"):
+        assert name not in figures
+
+
+# a top level without the common-mode nodes must print no figure
+def test_startup_without_its_nodes_fails(tmp_path):
+    result, figures = run_bench(tmp_path, "startup", "stub_power.spice")
+    assert "error" in (result.stdout + result.stderr).lower()
+    for name in ("settle_us", "cm_error_cell1_mv", "cm_error_cell2_mv", "cm_error_mv"):
+        assert name not in figures
 
 
 # function: the transient span between two known gains
