@@ -83,3 +83,53 @@ Second review
      - fixed
      - R1 is split into two halves and the splitter reads their midpoint, which carries the pair's source potential without the signal. The input common-mode tolerance is stated as +/-50 mV.
      - rows range_input_cm, linearity_input_cm, thd_min_gain_input_cm and thd_max_gain_input_cm at 0.85 V and 0.95 V
+
+Review of the first cut in transistors
+--------------------------------------
+
+The landed first cut was run with ``signoff sim`` on the schematic netlists, outside CI, and each failing case below was repaired in the design that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Offset at maximum gain in mismatch: 20 samples at tt gave -375 mV to +130 mV at the output (sigma 126 mV) and THD over 1% in 14 of them, 17.4% in the worst. The first cell's signal-carrying current sources were small and weakly inverted.
+     - serious
+     - Every current source of the first cell was rebuilt with four times the area or twice the length, and the pair current doubled (doc/failures.rst, output offset in mismatch). The second cell's folding sinks are twice as long. The output offset now spans -49 mV to +128 mV (sigma 40 mV) with the first cell extracted, so one sample of 20 still misses. THD at 400 mVpp misses in 6 of 20 samples. Both rows stand in signoff/pending. An offset servo below 10 Hz is the next step and changes the architecture, so it gets its own review before it is built.
+     - rows offset_max_gain, thd_max_gain_mismatch and thd_level_mismatch (20 samples)
+   * - 2
+     - Input noise when hot: 70.8 uVrms at ss_hot and 52.8 uVrms at ff_hot, over 50 uVrms at three crossings too.
+     - serious
+     - The pair's gm doubled at 4 uW more power, R1 halved with it, and the first cell's sources grew in area. Noise is 20.5 uVrms at tt and 33.9 uVrms at ss_hot.
+     - row noise at every corner, and the crossings run
+   * - 3
+     - THD at maximum gain when hot: 1.54% at ss_hot, 1.46% at ss_cold, 1.27% at ff_hot, and 0.97% at tt with no margin.
+     - serious
+     - Scratch runs with ideal resistors located the distortion in the two R2 elements and in the second cell's R2 partner, which still conducted in weak inversion at maximum gain. The partner's offset is now 0.4 V. THD is 0.50% at tt, 0.72% at ss_cold and 0.59% at ff_hot, but 2.07% at ss_hot, which stands in signoff/pending with five recorded attempts. The bench now holds the output at 400 mVpp, which the first cut did not reach at ss_cold.
+     - rows thd_max_gain, thd_max_gain_input_cm and thd_level at every corner
+   * - 4
+     - Start-up judged against vcm: the steady common modes sat 17.3 mV and 18.8 mV from vcm at two crossings, at the edge of the 20 mV settling band.
+     - moderate
+     - Settling is taken against each common mode's own final value, and the steady error against vcm is a figure of its own with a row of its own (at most 25 mV).
+     - rows startup and cm_error at every corner
+   * - 5
+     - The leaves were grids of devices joined by labels, drawn by a schematic writer, so a reader could not see the pair, the fold, the loads or the loop.
+     - moderate
+     - vga_cell_n is redrawn in xschem with wires for every signal path, mirror and loop, and the writer with its tests is removed. bias_gen, ctrl_split and vga_cell_p are still grids and are redrawn next.
+     - the netlist of the drawing matches the layout in LVS (signoff/vga_cell_n.toml)
+   * - 6
+     - ``make typical`` stopped at the first bench with a missed row, which looked the same as a failed run.
+     - moderate
+     - The main job runs every bench and closes with one line naming the benches with missed rows and those whose run failed. It fails only for a failed run or a miss that is not in signoff/pending.
+     - tests/test_typical.py
+   * - 7
+     - The corners were closed without a run at the crossings of the specified ranges. Run here with ``make crossings`` (doc/crossings.rst): noise, the loops' phase margins, settling and range meet at all nine crossings, but at sf, 1.62 V and -40 C the second cell's output runs away above 200 mVpp and the first cell's common mode sits 34.6 mV low, and THD misses at four crossings.
+     - serious
+     - Not fixed yet. The runaway comes from the second cell's common-mode sense pairs, which are linear over only about 70 mV (doc/failures.rst). Each miss stands in signoff/pending under a crossing key.
+     - ``make crossings``, outside CI

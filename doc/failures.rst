@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and its fix. Figures are from schematic simulations in ngspice.
+Each failure met while building the design, with its cause and its fix. Figures are from schematic simulations in ngspice, except where an entry says that the first cell was simulated from its extracted layout.
 
 bias_gen did not start at ss_cold
     The first cut cascoded the IBIAS input mirror with vbpc, which comes from vbn, which came from that mirror. At ss_cold the block rested at zero current (vbn 0.03 V). The input mirror now has no cascode, so every line follows from IBIAS alone. The cost is about 1% of mirror error.
@@ -42,15 +42,40 @@ Noise integrated at 20 points a decade
 Gain range lost when the fit window does not fit
     The gain script first exited with an error when the range was under 36 dB, which made sign-off discard the range and maximum gain of that run too. It now prints them and leaves out only the linearity figure, which sign-off then reports as not measured.
 
-THD at maximum gain above 1% at three corners (open)
-    Ideal resistors put in place of each triode device in scratch runs at tt showed that the two R2 stacks give most of the distortion at maximum gain (1.03% fell to 0.58% without the second cell's R2 and to 0.50% without the first cell's), while R1 and R1p give almost none. Three attempts have been made, and the row stays in signoff/pending:
+Input noise above 50 uVrms when hot
+    Noise was 70.8 uVrms at ss_hot and 52.8 uVrms at ff_hot. At ss_hot the first cell's output sinks gave about 23% of the noise power, its folding sources 17% and its tails 37%, most of it flicker noise of small devices, and all of it refers to the input through R1 + 2/gm, which grows as mobility falls. A first attempt cut the first cell's output branch from 0.56 uA to 0.31 uA: 62.9 uVrms at ss_hot and 47.2 uVrms at ff_hot, but THD at maximum gain at tt rose from 0.97% to 1.03%, so it was not kept. The fix doubles the pair current to 2.2 uA a side, so the pair's gm doubles and R1 (now W=1) halves at the same gate lines, and it rebuilds every current source of the first cell with four times the area (tails as series pairs W=8 L=16, folding sources as series pairs W=8 L=20). Noise fell to 33.9 uVrms at ss_hot and 20.5 uVrms at tt, for 4 uW more supply power.
 
-    1. The second cell's R2 floor raised to 0.25 V and the first cell's to 0.10 V: THD 0.91% at tt and 1.30%, 1.44%, 1.16% at ss_cold, ss_hot and ff_hot, with the range at ff_hot down to 39.7 dB.
-    2. A second partner stack on each R2 with both floors raised further: maximum gain fell to 22 dB at ff_hot and THD at tt rose to 1.27%, because the first cell then runs a larger input.
+Output offset filled the R2 window in mismatch
+    Twenty samples at tt gave an output offset at maximum gain of -375 mV to +130 mV, and THD over 1% in 14 of them. The kit's mismatch is a threshold shift of 3.36 mV um over the square root of the gate area for nfet_01v8 and 5.86 mV um for pfet_01v8. A small-signal sum of each device's threshold sigma times its gm times its transfer to the output put the folding PMOS sources of the first cell at 36% of the output offset variance, its controlled sinks at 22%, its tails at 20% and its fixed sinks at 10%, all small devices in weak or moderate inversion. The first cell now has folding sources 40 um long (two W=8 L=20 in series), whose current mismatch halves at the same overdrive, tails of 256 um2 per unit, a fixed sink from vbn and a controlled sink that carries only a fifth of the output branch. The second cell's folding sinks went from W=2 L=8 to W=3.6 L=16. The same sum now gives about 30 mV of output sigma at tt, of which the second cell carries about a third.
+
+Output branch lost at the corners
+    The first redesign of the first cell fed its folding sources from a PMOS diode at a fixed current while the tails came from vbn, so the output branch, the difference of 2.7 uA and 2.2 uA, moved by more than the common-mode loop's trim range between corners. At ss_cold the outputs fell to ground. The folding bias now flows from a copy of a tail unit (a series pair W=8 L=16 from vbn) into a copy of a folding source, so the output branch stays one unit of the tails, and the fixed output sinks are from vbn too.
+
+Folding bias starved at ss_cold
+    A folding source 40 um long at W=4 needed 1.52 V of source-gate voltage at ss_cold, which left the tail copy that feeds it 0.10 V, in triode. The folding current fell below the tails and the outputs went to ground. At W=8 the series pair needs 1.36 V, which leaves 0.16 V.
+
+Long current sources in the second cell moved THD
+    Making the second cell's tails and output sources long as well (W=9.2 L=16) cut its offset share further but raised THD at maximum gain at tt from 0.89% to 1.74% and at ss_cold to 3.9%, while ff_hot fell to 0.41%. THD at maximum gain turns on a cancellation between the stages whose balance follows these currents. Only the long folding sinks were kept.
+
+THD judged below its output level
+    The THD bench corrected its drive once for compression. At ss_cold the output then reached only 384 mVpp to 388 mVpp, so THD at maximum gain was judged below the 400 mVpp that the specification names. The bench now repeats the correction until the output is within 0.1% of 400 mVpp and prints the level, which the rows thd_level and thd_level_mismatch hold within 2%.
+
+Planted circuit fault lost with the drawn first cell
+    Once the chain simulates the extracted first cell, a fault in its schematic changes nothing that a bench sees. The circuit fault now sits in the second cell: its controlled sinks at W=8 instead of the loop diode's W=2. Three times the width left 51 deg of phase margin, which the row does not catch, so the fault is four times, which gave 40 deg to 43 deg.
+
+THD at maximum gain above 1% when hot (open)
+    Ideal resistors put in place of each triode device in scratch runs located the distortion. In the first cell all of it comes from R2 (0.47% to 0.50% at its output with R2 as drawn, 0.004% with an ideal R2). In the second cell at ss_hot, R2 adds about 1.6% and the rest of the cell about 0.5%. Attempts, each with its figures at tt, ss_cold, ss_hot and ff_hot:
+
+    1. The second cell's R2 floor raised to 0.25 V and the first cell's to 0.10 V: 0.91%, 1.30%, 1.44%, 1.16%, with the range at ff_hot down to 39.7 dB.
+    2. A second partner stack on each R2 with both floors raised further: maximum gain fell to 22 dB at ff_hot and THD at tt rose to 1.27%.
     3. Longer R2 devices (L=15 and L=20) to win the gain back: the operating point did not converge at ss_cold and one other corner.
+    4. The first cell's pair gm doubled with R1 and R2 halved, so that the first cell keeps its share of the gain: 1.01%, 1.71%, 1.66%, 1.37%, judged at a level that reached only 384 mVpp at ss_cold.
+    5. The second cell's R2 partner, whose line sits 0.3 V below the main line, still conducts in weak inversion at maximum gain, and an ideal resistor in its place cut THD at tt from 0.89% to 0.23%. Its offset is now 0.4 V, which turns it off at maximum gain: 0.50%, 0.72%, 2.07%, 0.59%, with the first cell extracted and the range at ff_hot at 42.5 dB. The same step on the first cell's partner changed nothing and cost 1 dB of range, so it was not kept.
+
+    The row stays in signoff/pending for ss_hot. Raising the second cell's R2 floor at ss_hot needs its gate line higher at minimum gain, where the line headroom already stands at 143 mV against its 120 mV row at ss_cold.
+
+Second cell's output runs away at sf_cold (open)
+    At sf, 1.62 V and -40 C, found by the crossings run with the first cell extracted, the second cell's output at maximum gain follows its small-signal gain of 5.3 up to 200 mVpp, but at 400 mVpp one output jumps to 1.15 V and the THD bench's drive correction ends at 115 mVpp. The first cell's common mode also sits 34.6 mV low there, because its output branch falls to 0.86 of a tail unit while the fixed sink stays at 0.75. The cause of the runaway is the second cell's common-mode sense: its PMOS pairs run in weak inversion, linear over only about 70 mV, so at large swings the sensed common mode is wrong, the output common mode rises, R2's overdrive falls and the gain expands. In a scratch run with a poly resistor of 800 kohm between the sources of each sense pair on split tails, the output reached 386 mVpp at sf_cold, but THD at maximum gain rose to 1.97% at tt and 2.53% at ss_hot, because the lower loop gain moves the output common mode that R2 sees. The pairs cannot leave weak inversion, since at ss_cold they sit 1.22 V below the supply with their gates at vcm. The crossing stands in signoff/pending for the second cell's redesign.
 
 R1 at maximum gain is 5.2/gm, not 8/gm
-    With its partner conducting at maximum gain, R1 comes to 222 kohm against a pair gm of 23.4 uS at tt, which is 5.2/gm. The 2/gm term then takes about 2.9 dB off the top of the first cell's law, against 1.9 dB at 8/gm. The range still meets its limit at every corner, and a longer R1 has not been tried yet.
-
-Input noise above 50 uVrms when hot (open)
-    Noise is 70.8 uVrms at ss_hot and 52.8 uVrms at ff_hot. At ss_hot the first cell's output sinks give about 45% of the noise power, and its folding sources and tails most of the rest. All of it refers to the input through R1, which grows as mobility falls. One attempt cut the first cell's output branch from 0.56 uA to 0.31 uA, with the common-mode loop trimming a fifth of it. That gave 62.9 uVrms at ss_hot and 47.2 uVrms at ff_hot, but THD at maximum gain at tt rose from 0.97% to 1.03%, so the attempt was not kept.
+    With its partner conducting at maximum gain, R1 comes to 222 kohm against a pair gm of 23.4 uS at tt in the first cut, which is 5.2/gm. The 2/gm term then takes about 2.9 dB off the top of the first cell's law, against 1.9 dB at 8/gm. The redesign for noise kept the ratio, doubling the gm and halving R1. The range still meets its limit at every corner.

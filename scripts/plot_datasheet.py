@@ -48,7 +48,7 @@ def main(run, out):
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, (vctrl, gain) in curves.items():
         axis.plot(vctrl, gain, label=corner)
-    save(figure, axis, "gain at 1 kHz (dB)", "Gain law, schematic, signoff run", "gain_law.png")
+    save(figure, axis, "gain at 1 kHz (dB)", "Gain law, first cell extracted, signoff run", "gain_law.png")
 
     # Draw the deviation from the fitted line over each corner's window
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)

@@ -18,55 +18,66 @@ INP/INN  +-v-----v-----v-+     |    |    |
                                   own CMFB
 ```
 
-Each triode element is a main device and a partner device whose gate sits 0.3 V lower (0.3 V higher for the PMOS R1p), which stretches the conductance range without more overdrive. Every gate line is centred on a replica of its device and driven by a mirrored copy of the steered current into a poly resistor, with all splitter currents referred to a poly resistor so that each line's offset is a resistor ratio. The [datasheet](doc/datasheet.rst) gives the ports, the gain law and the curves.
+Each triode element is a main device and a partner device whose gate sits 0.3 V lower (0.4 V lower for the second cell's R2, so that its partner is off at maximum gain), which stretches the conductance range without more overdrive. The PMOS R1p has no partner. Every gate line is centred on a replica of its device and driven by a mirrored copy of the steered current into a poly resistor, with all splitter currents referred to a poly resistor so that each line's offset is a resistor ratio. The [datasheet](doc/datasheet.rst) gives the ports, the gain law and the curves.
 
 ## Results
 
-Figures come from `signoff run signoff/frictiongain.toml`, simulated on the schematic netlists with estimated wire loads (no layout is drawn yet). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C) and ff_hot (ff, 1.98 V, 105 C). A figure that misses its limit is marked and stands in signoff/pending.
+Figures come from `signoff run signoff/frictiongain.toml`. The first cell, vga_cell_n, is simulated from its extracted layout (capacitance only). bias_gen, ctrl_split and vga_cell_p are simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C) and ff_hot (ff, 1.98 V, 105 C), and mismatch runs 20 fixed-seed samples at tt. A figure that misses its limit is marked and stands in signoff/pending.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Gain at maximum control | at least 26 dB | 32.2 dB | 29.6 dB (ff_hot) |
-| Gain range | at least 40 dB | 46.6 dB | 41.2 dB (ff_hot) |
-| Gain range, stretch | 50 dB, not binding | 46.6 dB | 41.2 dB (ff_hot), missed |
-| Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.71 dB | 1.17 dB (ss_cold) |
-| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 1.32 dB | |
-| -3 dB bandwidth at maximum gain | at least 40 kHz | 69.0 kHz | 43.5 kHz (ss_hot) |
-| THD, 400 mVpp out, maximum gain | at most 1% | 0.97% | 1.54% (ss_hot), missed |
-| THD, 200 mVpp in, minimum gain | at most 1% | 0.46% | 0.85% (ss_cold) |
-| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 42.1 uVrms | 70.8 uVrms (ss_hot), missed |
-| Phase margin, first cell's common-mode loop | at least 50 deg | 74.4 deg | 69.1 deg (ss_cold) |
-| Phase margin, second cell's common-mode loop | at least 50 deg | 81.4 deg | 81.3 deg (ss_hot) |
-| Start-up to both common modes within 20 mV | at most 1000 us | 18.7 us | 19.5 us (ss_hot) |
-| Supply power, idle | at most 60 uW | 46.0 uW | tt only |
-| Transient gain span, control ramped | at least 40 dB | 46.4 dB | 41.0 dB (ff_hot) |
+| Gain at maximum control | at least 26 dB | 34.3 dB | 31.8 dB (ff_hot) |
+| Gain range | at least 40 dB | 47.6 dB | 42.5 dB (ff_hot) |
+| Gain range, stretch | 50 dB, not binding | 47.6 dB | 42.5 dB (ff_hot), missed |
+| Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.55 dB | 1.03 dB (ss_cold) |
+| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 1.09 dB | |
+| -3 dB bandwidth at maximum gain | at least 40 kHz | 64.4 kHz | 42.3 kHz (ss_hot) |
+| THD, 400 mVpp out, maximum gain | at most 1% | 0.50% | 2.07% (ss_hot), missed |
+| The same in mismatch, 20 samples at tt | at most 1% | 6 of 20 samples over, worst 2.39%, missed | |
+| Output level at which THD is judged | 392 mVpp to 408 mVpp | 400.0 mVpp | 400.0 mVpp in every corner and sample |
+| THD, 200 mVpp in, minimum gain | at most 1% | 0.44% | 0.75% (ss_cold) |
+| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 20.5 uVrms | 33.9 uVrms (ss_hot) |
+| Output offset at maximum gain, 20 samples at tt | within +/-100 mV | -49 mV to +128 mV (sigma 40 mV), missed | |
+| Phase margin, first cell's common-mode loop | at least 50 deg | 84.9 deg | 78.6 deg (ss_cold) |
+| Phase margin, second cell's common-mode loop | at least 50 deg | 81.6 deg | 81.6 deg (tt) |
+| Start-up to both common modes within 20 mV of their final values | at most 1000 us | 70.3 us | 74.3 us (ss_hot) |
+| Steady output common-mode error of either cell against vcm | at most 25 mV | 7.2 mV | 14.7 mV (ss_cold) |
+| Supply power, idle | at most 60 uW | 50.0 uW | tt only |
+| Transient gain span, control ramped | at least 40 dB | 47.4 dB | 42.3 dB (ff_hot) |
 | Model against transistors | at most 1 dB | not built yet | |
 
-The output offset at maximum gain, printed by the gain bench for each mismatch sample, spans -375 mV to +130 mV over the 20 samples at tt.
+The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 193.1 um by 118.6 um (22,903 um2). `signoff run signoff/vga_cell_n.toml` ends in `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's decks, an LVS match of its 74 devices, and the first cell's own bandwidth at maximum gain, loaded by the second cell, of 807 kHz at tt and 640 kHz at ss_cold (at least 160 kHz) from its extracted netlist.
+
+![First gain cell layout](doc/img/vga_cell_n_layout.png)
 
 ## Using it
 
-You need the tools this project runs on: ngspice, xschem, the sky130A kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with numpy, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means every failing item stands in signoff/pending.
+You need the tools this project runs on: ngspice, xschem, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with numpy, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means every failing item stands in signoff/pending.
 
 Run the whole chain at the typical corner, one bench after another:
 
     make typical
 
+Its last line names each bench with a missed row and each bench whose run failed (a simulation error, a crash or a figure that could not be read), for example `typical: missed rows in split; failed runs in none`. It exits non-zero for a failed run or for a missed row that does not stand in signoff/pending.
+
 Run the tests of the project's own code:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/ at every corner, with the mismatch samples and the planted faults. `make plots` redraws the datasheet plots from the last sign-off run.
+`make signoff` runs `signoff run` on every configuration in signoff/ at every corner, with the mismatch samples and the planted faults. `make plots` redraws the datasheet plots from the last sign-off run. `make layout` draws the first gain cell into build/layout, and `make layout-plot` redraws its picture.
+
+`make crossings` runs the gain, ac, thd, noise, cmloop, startup and split benches at the crossings of process, supply, temperature and poly that the sign-off corners leave out, and writes the results to [doc/crossings.rst](doc/crossings.rst). Its configuration is kept in crossings/, outside signoff/, so CI does not run it. Set `JOBS` to the number of cores it may use (all of them by default).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | xschem/ | the four leaf schematics: bias_gen, ctrl_split, vga_cell_n, vga_cell_p |
+| layout/vga_cell_n.tcl | the Magic script that draws the first gain cell |
 | spice/frictiongain.spice | the top level in SPICE, with wire loads between blocks |
 | benches/ | ngspice testbenches, one per figure group |
-| scripts/ | the gain-law fit and the datasheet plots |
+| scripts/ | the gain-law fit, the datasheet plots, the typical-run summary and the crossings table |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings run, outside CI |
 | tests/ | tests of the project's own code, their cases and the planted faults |
-| tools/draw_leaf.py | the drafting tool that drew the first cut of each leaf from a SPICE sketch |
-| doc/ | datasheet, design review and design failures |
+| doc/ | datasheet, design review, design failures and the crossings table |
