@@ -5,46 +5,23 @@ import argparse
 import csv
 import math
 import sys
-import tomllib
 from pathlib import Path
+
+from config_files import InputError, tables
 
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
-class InputError(Exception):
-    pass
-
-
-def read_toml(path):
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path}: {error}")
-
-
 def read_config(path, root):
     """Return the corners and rows of a configuration, included files first."""
-    data = read_toml(path)
-    included = data.get("include", [])
-    corners, rows = [], []
-    for name in [included] if isinstance(included, str) else included:
-        more_corners, more_rows = read_config(root / name, root)
-        corners += more_corners
-        rows += more_rows
-    return corners + data.get("corner", []), rows + data.get("spec", [])
+    found = tables(path, root)
+    return ([corner for data in found for corner in data.get("corner", [])],
+            [row for data in found for row in data.get("spec", [])])
 
 
 def drawn_cells(path, root):
     """Return the cells that a configuration simulates from their layout, included files first."""
-    data = read_toml(path)
-    included = data.get("include", [])
-    cells = []
-    for name in [included] if isinstance(included, str) else included:
-        cells += drawn_cells(root / name, root)
-    return cells + [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    return [cell["name"] for data in tables(path, root) for cell in data.get("cell", []) if cell.get("layout")]
 
 
 def read_values(path):

@@ -8,8 +8,9 @@ import re
 import shlex
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from config_files import InputError, tables
 
 ROW = re.compile(r"^row (\S+), (.*)$")
 STATUS = re.compile(r"^(met|missed|not measured)\b")
@@ -17,30 +18,11 @@ TRAILER = re.compile(r"^exit (-?\d+)$")
 CLOSING = "Not a sign-off."
 
 
-class InputError(Exception):
-    pass
-
-
-def read_toml(path):
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path}: {error}")
-
-
 def read_config(config, root):
     """Return the design's name and its stretch rows, following includes."""
-    name = read_toml(config).get("name", Path(config).name.removesuffix(".toml"))
-    stretch = set()
-    files = [Path(config)]
-    while files:
-        data = read_toml(files.pop())
-        included = data.get("include", [])
-        files += [root / path for path in ([included] if isinstance(included, str) else included)]
-        stretch |= {row["name"] for row in data.get("spec", []) if row.get("stretch")}
+    found = tables(config, root)
+    name = found[-1].get("name", Path(config).name.removesuffix(".toml"))
+    stretch = {row["name"] for data in found for row in data.get("spec", []) if row.get("stretch")}
     return name, stretch
 
 
