@@ -4,35 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {frictiongain bias generator} -97.5 -150 0 0 0.6 0.6 {}
-C {devices/iopin.sym} 0 0 0 0 {name=p1
-lab=VDD
-sim_pinnumber=1}
-C {devices/iopin.sym} 0 40 0 0 {name=p2
-lab=VSS
-sim_pinnumber=2}
-C {devices/iopin.sym} 0 80 0 0 {name=p3
-lab=IBIAS
-sim_pinnumber=3}
-C {devices/iopin.sym} 0 120 0 0 {name=p4
-lab=VREF
-sim_pinnumber=4}
-C {devices/iopin.sym} 0 160 0 0 {name=p5
-lab=vbn
-sim_pinnumber=5}
-C {devices/iopin.sym} 0 200 0 0 {name=p6
-lab=vbnc
-sim_pinnumber=6}
-C {devices/iopin.sym} 0 240 0 0 {name=p7
-lab=vbp
-sim_pinnumber=7}
-C {devices/iopin.sym} 0 280 0 0 {name=p8
-lab=vbpc
-sim_pinnumber=8}
-C {devices/iopin.sym} 0 320 0 0 {name=p9
-lab=vcm
-sim_pinnumber=9}
-C {sky130_fd_pr/pfet_01v8.sym} 280 130 0 0 {name=MP1
+C {devices/iopin.sym} -120 0 0 1 {name=p1 lab=VDD sim_pinnumber=1}
+C {devices/iopin.sym} -120 760 0 1 {name=p2 lab=VSS sim_pinnumber=2}
+C {devices/iopin.sym} 400 200 0 0 {name=p3 lab=IBIAS sim_pinnumber=3}
+C {devices/iopin.sym} 2060 100 0 1 {name=p4 lab=VREF sim_pinnumber=4}
+C {devices/iopin.sym} 1020 480 0 0 {name=p5 lab=vbn sim_pinnumber=5}
+C {devices/iopin.sym} 460 430 0 0 {name=p6 lab=vbnc sim_pinnumber=6}
+C {devices/iopin.sym} 1380 320 0 0 {name=p7 lab=vbp sim_pinnumber=7}
+C {devices/iopin.sym} 1780 320 0 0 {name=p8 lab=vbpc sim_pinnumber=8}
+C {devices/iopin.sym} 2320 480 0 0 {name=p9 lab=vcm sim_pinnumber=9}
+N -120 0 1640 0 {}
+N -120 760 2260 760 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 70 0 0 {name=MPI[3:0]
 W=4
 L=8
 nf=1
@@ -48,16 +31,14 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 300 160 1 1 {name=l1
-lab=IBIAS}
-C {devices/lab_pin.sym} 260 130 0 0 {name=l2
-lab=IBIAS}
-C {devices/lab_pin.sym} 300 100 3 1 {name=l3
-lab=VDD}
-C {devices/lab_pin.sym} 300 130 0 1 {name=l4
-lab=VDD}
-T {input diode, unit P at 0.25 uA lifts the pin} 182.5 267.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 130 0 0 {name=MP2
+N 400 70 460 70 {}
+C {devices/lab_pin.sym} 460 70 0 1 {name=l6 sig_type=std_logic lab=VDD}
+N 400 40 400 0 {}
+N 400 100 400 140 {}
+N 340 70 340 140 {}
+N 340 140 400 140 {}
+N 400 140 400 200 {}
+C {sky130_fd_pr/pfet_01v8.sym} 20 70 0 1 {name=MPA[1:0]
 W=4
 L=8
 nf=1
@@ -73,267 +54,11 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 660 160 1 1 {name=l5
-lab=IBIAS}
-C {devices/lab_pin.sym} 620 130 0 0 {name=l6
-lab=IBIAS}
-C {devices/lab_pin.sym} 660 100 3 1 {name=l7
-lab=VDD}
-C {devices/lab_pin.sym} 660 130 0 1 {name=l8
-lab=VDD}
-T {input diode, unit P at 0.25 uA lifts the pin} 542.5 267.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 130 0 0 {name=MP3
-W=4
-L=8
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1020 160 1 1 {name=l9
-lab=IBIAS}
-C {devices/lab_pin.sym} 980 130 0 0 {name=l10
-lab=IBIAS}
-C {devices/lab_pin.sym} 1020 100 3 1 {name=l11
-lab=VDD}
-C {devices/lab_pin.sym} 1020 130 0 1 {name=l12
-lab=VDD}
-T {input diode, unit P at 0.25 uA lifts the pin} 902.5 267.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 130 0 0 {name=MP4
-W=4
-L=8
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1380 160 1 1 {name=l13
-lab=IBIAS}
-C {devices/lab_pin.sym} 1340 130 0 0 {name=l14
-lab=IBIAS}
-C {devices/lab_pin.sym} 1380 100 3 1 {name=l15
-lab=VDD}
-C {devices/lab_pin.sym} 1380 130 0 1 {name=l16
-lab=VDD}
-T {input diode, unit P at 0.25 uA lifts the pin} 1262.5 267.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 280 480 0 0 {name=MP5
-W=4
-L=8
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 300 510 1 1 {name=l17
-lab=vbnc}
-C {devices/lab_pin.sym} 260 480 0 0 {name=l18
-lab=IBIAS}
-C {devices/lab_pin.sym} 300 450 3 1 {name=l19
-lab=VDD}
-C {devices/lab_pin.sym} 300 480 0 1 {name=l20
-lab=VDD}
-T {2 of 4 input units, 0.5 uA} 182.5 617.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 480 0 0 {name=MP6
-W=4
-L=8
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 660 510 1 1 {name=l21
-lab=vbnc}
-C {devices/lab_pin.sym} 620 480 0 0 {name=l22
-lab=IBIAS}
-C {devices/lab_pin.sym} 660 450 3 1 {name=l23
-lab=VDD}
-C {devices/lab_pin.sym} 660 480 0 1 {name=l24
-lab=VDD}
-T {2 of 4 input units, 0.5 uA} 542.5 617.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 480 0 0 {name=MP7
-W=4
-L=8
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1020 510 1 1 {name=l25
-lab=vbn}
-C {devices/lab_pin.sym} 980 480 0 0 {name=l26
-lab=IBIAS}
-C {devices/lab_pin.sym} 1020 450 3 1 {name=l27
-lab=VDD}
-C {devices/lab_pin.sym} 1020 480 0 1 {name=l28
-lab=VDD}
-T {2 of 4 input units, 0.5 uA} 902.5 617.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 480 0 0 {name=MP8
-W=4
-L=8
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1380 510 1 1 {name=l29
-lab=vbn}
-C {devices/lab_pin.sym} 1340 480 0 0 {name=l30
-lab=IBIAS}
-C {devices/lab_pin.sym} 1380 450 3 1 {name=l31
-lab=VDD}
-C {devices/lab_pin.sym} 1380 480 0 1 {name=l32
-lab=VDD}
-T {2 of 4 input units, 0.5 uA} 1262.5 617.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 280 830 0 0 {name=MP9
-W=4
-L=8
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 300 860 1 1 {name=l33
-lab=pstack1}
-C {devices/lab_pin.sym} 260 830 0 0 {name=l34
-lab=vbpc}
-C {devices/lab_pin.sym} 300 800 3 1 {name=l35
-lab=VDD}
-C {devices/lab_pin.sym} 300 830 0 1 {name=l36
-lab=VDD}
-T {2 units in series put about 0.2 V over the} 182.5 967.5 0 0 0.25 0.25 {}
-T {cascode} 182.5 984.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 830 0 0 {name=MP10
-W=4
-L=8
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 660 860 1 1 {name=l37
-lab=vbpc}
-C {devices/lab_pin.sym} 620 830 0 0 {name=l38
-lab=vbpc}
-C {devices/lab_pin.sym} 660 800 3 1 {name=l39
-lab=pstack1}
-C {devices/lab_pin.sym} 660 830 0 1 {name=l40
-lab=VDD}
-T {stack, unit P} 542.5 967.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 830 0 0 {name=MP11
-W=4
-L=8
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1020 860 1 1 {name=l41
-lab=pref_mid}
-C {devices/lab_pin.sym} 980 830 0 0 {name=l42
-lab=vbp}
-C {devices/lab_pin.sym} 1020 800 3 1 {name=l43
-lab=VDD}
-C {devices/lab_pin.sym} 1020 830 0 1 {name=l44
-lab=VDD}
-T {reference diode, unit P} 902.5 967.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 830 0 0 {name=MP12
-W=4
-L=1
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1380 860 1 1 {name=l45
-lab=vbp}
-C {devices/lab_pin.sym} 1340 830 0 0 {name=l46
-lab=vbpc}
-C {devices/lab_pin.sym} 1380 800 3 1 {name=l47
-lab=pref_mid}
-C {devices/lab_pin.sym} 1380 830 0 1 {name=l48
-lab=VDD}
-T {reference cascode, unit PC} 1262.5 967.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 1180 0 0 {name=MN1
+N 0 70 -60 70 {}
+C {devices/lab_pin.sym} -60 70 0 0 {name=l15 sig_type=std_logic lab=VDD}
+N 0 40 0 0 {}
+N 40 70 360 70 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 240 0 0 {name=MNA1
 W=2
 L=8
 nf=1
@@ -349,17 +74,7 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 300 1150 3 1 {name=l49
-lab=vbnc}
-C {devices/lab_pin.sym} 260 1180 0 0 {name=l50
-lab=vbnc}
-C {devices/lab_pin.sym} 300 1210 1 1 {name=l51
-lab=nstack1}
-C {devices/lab_pin.sym} 300 1180 0 1 {name=l52
-lab=VSS}
-T {5 units in series put about 0.2 V under the} 182.5 1317.5 0 0 0.25 0.25 {}
-T {cascode} 182.5 1334.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1180 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8.sym} -20 340 0 0 {name=MNA2
 W=2
 L=8
 nf=1
@@ -375,16 +90,7 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 660 1150 3 1 {name=l53
-lab=nstack1}
-C {devices/lab_pin.sym} 620 1180 0 0 {name=l54
-lab=vbnc}
-C {devices/lab_pin.sym} 660 1210 1 1 {name=l55
-lab=nstack2}
-C {devices/lab_pin.sym} 660 1180 0 1 {name=l56
-lab=VSS}
-T {stack, unit N} 542.5 1317.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1180 0 0 {name=MN3
+C {sky130_fd_pr/nfet_01v8.sym} -20 440 0 0 {name=MNA3
 W=2
 L=8
 nf=1
@@ -400,16 +106,7 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1150 3 1 {name=l57
-lab=nstack2}
-C {devices/lab_pin.sym} 980 1180 0 0 {name=l58
-lab=vbnc}
-C {devices/lab_pin.sym} 1020 1210 1 1 {name=l59
-lab=nstack3}
-C {devices/lab_pin.sym} 1020 1180 0 1 {name=l60
-lab=VSS}
-T {stack, unit N} 902.5 1317.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1180 0 0 {name=MN4
+C {sky130_fd_pr/nfet_01v8.sym} -20 540 0 0 {name=MNA4
 W=2
 L=8
 nf=1
@@ -425,16 +122,7 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1150 3 1 {name=l61
-lab=nstack3}
-C {devices/lab_pin.sym} 1340 1180 0 0 {name=l62
-lab=vbnc}
-C {devices/lab_pin.sym} 1380 1210 1 1 {name=l63
-lab=nstack4}
-C {devices/lab_pin.sym} 1380 1180 0 1 {name=l64
-lab=VSS}
-T {stack, unit N} 1262.5 1317.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 1530 0 0 {name=MN5
+C {sky130_fd_pr/nfet_01v8.sym} -20 640 0 0 {name=MNA5
 W=2
 L=8
 nf=1
@@ -450,16 +138,48 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 300 1500 3 1 {name=l65
-lab=nstack4}
-C {devices/lab_pin.sym} 260 1530 0 0 {name=l66
-lab=vbnc}
-C {devices/lab_pin.sym} 300 1560 1 1 {name=l67
-lab=VSS}
-C {devices/lab_pin.sym} 300 1530 0 1 {name=l68
-lab=VSS}
-T {stack, unit N} 182.5 1667.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1530 0 0 {name=MN6
+N 0 100 0 210 {}
+N 0 270 0 310 {}
+N 0 370 0 410 {}
+N 0 470 0 510 {}
+N 0 570 0 610 {}
+N 0 670 0 760 {}
+N 0 140 -60 140 {}
+N -60 140 -60 640 {}
+N -40 240 -60 240 {}
+N -40 340 -60 340 {}
+N -40 440 -60 440 {}
+N -40 540 -60 540 {}
+N -40 640 -60 640 {}
+N 0 240 100 240 {}
+N 0 340 100 340 {}
+N 0 440 100 440 {}
+N 0 540 100 540 {}
+N 0 640 100 640 {}
+N 100 240 100 760 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 70 0 0 {name=MPB[1:0]
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 800 70 860 70 {}
+C {devices/lab_pin.sym} 860 70 0 1 {name=l44 sig_type=std_logic lab=VDD}
+N 800 40 800 0 {}
+N 400 140 720 140 {}
+N 720 140 720 70 {}
+N 720 70 760 70 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 540 0 0 {name=MNBC
 W=2
 L=1
 nf=1
@@ -475,16 +195,7 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 660 1500 3 1 {name=l69
-lab=vbn}
-C {devices/lab_pin.sym} 620 1530 0 0 {name=l70
-lab=vbnc}
-C {devices/lab_pin.sym} 660 1560 1 1 {name=l71
-lab=nref_mid}
-C {devices/lab_pin.sym} 660 1530 0 1 {name=l72
-lab=VSS}
-T {reference cascode, unit NC} 542.5 1667.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1530 0 0 {name=MN7
+C {sky130_fd_pr/nfet_01v8.sym} 820 640 0 1 {name=MNB
 W=2
 L=8
 nf=1
@@ -500,66 +211,55 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1500 3 1 {name=l73
-lab=nref_mid}
-C {devices/lab_pin.sym} 980 1530 0 0 {name=l74
-lab=vbn}
-C {devices/lab_pin.sym} 1020 1560 1 1 {name=l75
-lab=VSS}
-C {devices/lab_pin.sym} 1020 1530 0 1 {name=l76
-lab=VSS}
-T {reference diode, unit N} 902.5 1667.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1530 0 0 {name=MN8
-W=2
+N 800 540 860 540 {}
+C {devices/lab_pin.sym} 860 540 0 1 {name=l52 sig_type=std_logic lab=VSS}
+N 800 640 740 640 {}
+C {devices/lab_pin.sym} 740 640 0 0 {name=l54 sig_type=std_logic lab=VSS}
+N 800 100 800 510 {}
+N 800 570 800 610 {}
+N 800 670 800 760 {}
+N 800 430 920 430 {}
+N 920 430 920 640 {}
+N 920 640 840 640 {}
+N 0 180 150 180 {}
+N 150 180 150 390 {}
+N 150 390 1160 390 {}
+N 1160 390 1160 540 {}
+N 720 390 720 540 {}
+N 720 540 760 540 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 70 0 0 {name=MPP
+W=4
 L=8
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
 sb=0
 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1500 3 1 {name=l77
-lab=vbpc}
-C {devices/lab_pin.sym} 1340 1530 0 0 {name=l78
-lab=vbn}
-C {devices/lab_pin.sym} 1380 1560 1 1 {name=l79
-lab=VSS}
-C {devices/lab_pin.sym} 1380 1530 0 1 {name=l80
-lab=VSS}
-T {sink, unit N} 1262.5 1667.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 1880 0 0 {name=MN9
-W=2
-L=8
+C {sky130_fd_pr/pfet_01v8.sym} 1260 170 0 1 {name=MPPC
+W=4
+L=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
 sb=0
 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 300 1850 3 1 {name=l81
-lab=psink_mid}
-C {devices/lab_pin.sym} 260 1880 0 0 {name=l82
-lab=vbn}
-C {devices/lab_pin.sym} 300 1910 1 1 {name=l83
-lab=VSS}
-C {devices/lab_pin.sym} 300 1880 0 1 {name=l84
-lab=VSS}
-T {sink, unit N} 182.5 2017.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1880 0 0 {name=MN10
+C {sky130_fd_pr/nfet_01v8.sym} 1220 540 0 0 {name=MNSC
 W=2
 L=1
 nf=1
@@ -575,130 +275,224 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 660 1850 3 1 {name=l85
-lab=vbp}
-C {devices/lab_pin.sym} 620 1880 0 0 {name=l86
-lab=vbnc}
-C {devices/lab_pin.sym} 660 1910 1 1 {name=l87
-lab=psink_mid}
-C {devices/lab_pin.sym} 660 1880 0 1 {name=l88
-lab=VSS}
-T {sink cascode, unit NC} 542.5 2017.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 280 2230 0 0 {name=R1
+C {sky130_fd_pr/nfet_01v8.sym} 1220 640 0 0 {name=MNS
+W=2
+L=8
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 1240 70 1300 70 {}
+C {devices/lab_pin.sym} 1300 70 0 1 {name=l72 sig_type=std_logic lab=VDD}
+N 1240 170 1180 170 {}
+C {devices/lab_pin.sym} 1180 170 0 0 {name=l74 sig_type=std_logic lab=VDD}
+N 1240 540 1300 540 {}
+C {devices/lab_pin.sym} 1300 540 0 1 {name=l76 sig_type=std_logic lab=VSS}
+N 1240 640 1300 640 {}
+C {devices/lab_pin.sym} 1300 640 0 1 {name=l78 sig_type=std_logic lab=VSS}
+N 1240 40 1240 0 {}
+N 1240 100 1240 140 {}
+N 1240 200 1240 510 {}
+N 1240 570 1240 610 {}
+N 1240 670 1240 760 {}
+N 1200 70 1100 70 {}
+N 1100 70 1100 260 {}
+N 1100 260 1240 260 {}
+N 1160 540 1200 540 {}
+N 920 640 1200 640 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 70 0 0 {name=MPQ1
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 170 0 0 {name=MPQ2
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 640 0 0 {name=MNQ
+W=2
+L=8
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 1640 70 1700 70 {}
+C {devices/lab_pin.sym} 1700 70 0 1 {name=l93 sig_type=std_logic lab=VDD}
+N 1640 170 1700 170 {}
+C {devices/lab_pin.sym} 1700 170 0 1 {name=l95 sig_type=std_logic lab=VDD}
+N 1640 640 1700 640 {}
+C {devices/lab_pin.sym} 1700 640 0 1 {name=l97 sig_type=std_logic lab=VSS}
+N 1640 40 1640 0 {}
+N 1640 100 1640 140 {}
+N 1640 200 1640 610 {}
+N 1640 670 1640 760 {}
+N 1600 70 1560 70 {}
+N 1560 70 1560 250 {}
+N 1560 250 1640 250 {}
+N 1600 170 1560 170 {}
+N 1560 210 1320 210 {}
+N 1320 210 1320 170 {}
+N 1320 170 1280 170 {}
+N 980 640 980 710 {}
+N 980 710 1560 710 {}
+N 1560 710 1560 640 {}
+N 1560 640 1600 640 {}
+C {sky130_fd_pr/res_high_po.sym} 2120 170 2 1 {name=R1
 W=0.35
 L=250
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 280 2260 1 1 {name=l89
-lab=VREF}
-C {devices/lab_pin.sym} 280 2200 3 1 {name=l90
-lab=div1}
-C {devices/lab_pin.sym} 260 2230 0 0 {name=l91
-lab=VSS}
-T {6 segments of 250 kohm hold VREF under 1 uA} 182.5 2367.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 640 2230 0 0 {name=R2
+C {sky130_fd_pr/res_high_po.sym} 2120 260 2 1 {name=R2
 W=0.35
 L=250
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 640 2260 1 1 {name=l92
-lab=div1}
-C {devices/lab_pin.sym} 640 2200 3 1 {name=l93
-lab=div2}
-C {devices/lab_pin.sym} 620 2230 0 0 {name=l94
-lab=VSS}
-T {upper leg, segment} 542.5 2367.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 2230 0 0 {name=R3
+C {sky130_fd_pr/res_high_po.sym} 2120 350 2 1 {name=R3
 W=0.35
 L=250
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1000 2260 1 1 {name=l95
-lab=div2}
-C {devices/lab_pin.sym} 1000 2200 3 1 {name=l96
-lab=div3}
-C {devices/lab_pin.sym} 980 2230 0 0 {name=l97
-lab=VSS}
-T {upper leg, segment} 902.5 2367.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1360 2230 0 0 {name=R4
+C {sky130_fd_pr/res_high_po.sym} 2120 440 2 1 {name=R4
 W=0.35
 L=250
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1360 2260 1 1 {name=l98
-lab=div3}
-C {devices/lab_pin.sym} 1360 2200 3 1 {name=l99
-lab=vcm}
-C {devices/lab_pin.sym} 1340 2230 0 0 {name=l100
-lab=VSS}
-T {upper leg, segment} 1262.5 2367.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 280 2580 0 0 {name=R5
+C {sky130_fd_pr/res_high_po.sym} 2120 530 2 1 {name=R5
 W=0.35
 L=250
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 280 2610 1 1 {name=l101
-lab=vcm}
-C {devices/lab_pin.sym} 280 2550 3 1 {name=l102
-lab=div5}
-C {devices/lab_pin.sym} 260 2580 0 0 {name=l103
-lab=VSS}
-T {lower leg, segment} 182.5 2717.5 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 640 2580 0 0 {name=R6
+C {sky130_fd_pr/res_high_po.sym} 2120 620 2 1 {name=R6
 W=0.35
 L=250
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 640 2610 1 1 {name=l104
-lab=div5}
-C {devices/lab_pin.sym} 640 2550 3 1 {name=l105
-lab=VSS}
-C {devices/lab_pin.sym} 620 2580 0 0 {name=l106
-lab=VSS}
-T {lower leg, segment} 542.5 2717.5 0 0 0.25 0.25 {}
-C {devices/capa.sym} 280 2930 0 0 {name=Cw_vbn
+N 2120 140 2120 100 {}
+N 2120 100 2060 100 {}
+N 2120 200 2120 230 {}
+N 2120 290 2120 320 {}
+N 2120 380 2120 410 {}
+N 2120 470 2120 500 {}
+N 2120 560 2120 590 {}
+N 2120 650 2120 760 {}
+N 2100 170 2060 170 {}
+N 2100 260 2060 260 {}
+N 2100 350 2060 350 {}
+N 2100 440 2060 440 {}
+N 2100 530 2060 530 {}
+N 2100 620 2060 620 {}
+N 2060 170 2060 760 {}
+N 920 480 960 480 {}
+N 960 480 1020 480 {}
+C {devices/capa.sym} 960 540 0 0 {name=Cw_vbn
 m=1
 value=50f}
-C {devices/lab_pin.sym} 280 2900 3 1 {name=l107
-lab=vbn}
-C {devices/lab_pin.sym} 280 2960 1 1 {name=l108
-lab=VSS}
-T {wire load estimate} 182.5 3067.5 0 0 0.25 0.25 {}
-C {devices/capa.sym} 640 2930 0 0 {name=Cw_vbnc
+N 960 480 960 510 {}
+C {devices/lab_pin.sym} 960 570 3 0 {name=l140 sig_type=std_logic lab=VSS}
+N 400 390 400 430 {}
+N 400 430 460 430 {}
+C {devices/capa.sym} 400 490 0 0 {name=Cw_vbnc
 m=1
 value=50f}
-C {devices/lab_pin.sym} 640 2900 3 1 {name=l109
-lab=vbnc}
-C {devices/lab_pin.sym} 640 2960 1 1 {name=l110
-lab=VSS}
-T {wire load estimate} 542.5 3067.5 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1000 2930 0 0 {name=Cw_vbp
+N 400 430 400 460 {}
+N 400 520 400 760 {}
+N 1240 320 1320 320 {}
+N 1320 320 1380 320 {}
+C {devices/capa.sym} 1320 380 0 0 {name=Cw_vbp
 m=1
 value=50f}
-C {devices/lab_pin.sym} 1000 2900 3 1 {name=l111
-lab=vbp}
-C {devices/lab_pin.sym} 1000 2960 1 1 {name=l112
-lab=VSS}
-T {wire load estimate} 902.5 3067.5 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1360 2930 0 0 {name=Cw_vbpc
+N 1320 320 1320 350 {}
+C {devices/lab_pin.sym} 1320 410 3 0 {name=l152 sig_type=std_logic lab=VSS}
+N 1640 320 1720 320 {}
+N 1720 320 1780 320 {}
+C {devices/capa.sym} 1720 380 0 0 {name=Cw_vbpc
 m=1
 value=50f}
-C {devices/lab_pin.sym} 1360 2900 3 1 {name=l113
-lab=vbpc}
-C {devices/lab_pin.sym} 1360 2960 1 1 {name=l114
-lab=VSS}
-T {wire load estimate} 1262.5 3067.5 0 0 0.25 0.25 {}
-C {devices/capa.sym} 280 3280 0 0 {name=Cw_vcm
+N 1720 320 1720 350 {}
+C {devices/lab_pin.sym} 1720 410 3 0 {name=l158 sig_type=std_logic lab=VSS}
+N 2120 480 2260 480 {}
+N 2260 480 2320 480 {}
+C {devices/capa.sym} 2260 540 0 0 {name=Cw_vcm
 m=1
 value=50f}
-C {devices/lab_pin.sym} 280 3250 3 1 {name=l115
-lab=vcm}
-C {devices/lab_pin.sym} 280 3310 1 1 {name=l116
-lab=VSS}
-T {wire load estimate} 182.5 3417.5 0 0 0.25 0.25 {}
+N 2260 480 2260 510 {}
+N 2260 570 2260 760 {}
+T {bias generator, wide-swing cascode lines} -120 -140 0 0 0.6 0.6 {}
+T {3.0 uA from VDD at tt with IBIAS, 0.5 uA in each of the four output branches} -120 -80 0 0 0.25 0.25 {}
+T {copy, 2 of 4 input units
+0.5 uA into the vbnc stack} -340 40 0 0 0.25 0.25 {}
+T {input diode, four P units 4/8
+at 0.25 uA each, the pin sits
+1.13 V below VDD at tt} 340 250 0 0 0.25 0.25 {}
+T {copy, 2 of 4 input units
+0.5 uA into the vbn reference} 880 100 0 0 0.25 0.25 {}
+T {vbnc stack, five N units 2/8 in series
+(2/40 in effect) at 0.5 uA, vbnc 0.84 V
+holds the sources of the 2/1 cascodes
+at 0.21 V at tt} -340 300 0 0 0.25 0.25 {}
+T {vbn reference, unit N 2/8 at 0.5 uA
+under a 2/1 cascode at vbnc, its gate
+taken from the cascode drain
+vbn 0.66 V at tt} 460 580 0 0 0.25 0.25 {}
+T {vbp reference, unit P 4/8 at 0.5 uA
+under a 4/1 cascode at vbpc,
+the cells' P cascode size
+vbp 1.19 V below VDD at tt} 1340 95 0 0 0.25 0.25 {}
+T {sink, unit N 2/8 under a
+2/1 cascode at vbnc, 0.5 uA} 1350 570 0 0 0.25 0.25 {}
+T {vbpc stack, two P units 4/8 in series
+at 0.5 uA, vbpc 1.27 V below VDD
+holds the P cascode sources
+0.22 V below VDD at tt} 1720 210 0 0 0.25 0.25 {}
+T {sink, unit N 2/8, 0.5 uA} 1760 632 0 0 0.25 0.25 {}
+T {vcm divider, six res_high_po 0.35/250
+in series, 1.46 Mohm, vcm = VREF/3
+0.82 uA from VREF at tt} 1720 480 0 0 0.25 0.25 {}
+T {Cw_* are 50 fF wire load estimates, the block is not laid out} 0 800 0 0 0.25 0.25 {}
