@@ -1,7 +1,7 @@
 # frictiongain build
 
 LEAVES := bias_gen ctrl_split vga_cell_n vga_cell_p
-BENCHES := gain ac thd noise cmloop startup power function split
+BENCHES := gain ac thd noise cmloop startup power function split model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PDK_ROOT ?= /opt/pdk
@@ -19,7 +19,8 @@ NETLIST_DIR := build/netlist
 XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists views typical $(BENCHES:%=bench-%) crossings signoff test test-tools plots clean
+.PHONY: all netlists views typical $(BENCHES:%=bench-%) crossings model-records signoff test \
+	test-tools plots clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -71,6 +72,27 @@ crossings: views
 	  --values $(CROSSINGS_OUT)/spec/values.csv --corners $(CROSSINGS) \
 	  --benches "$(CROSSINGS_BENCHES)" --command "$(CROSSINGS_SIM)"
 
+# Run the model at a 1 mV control step at every corner and crossing, and in 200 mismatch
+# samples at tt, then tabulate; a missed row is recorded, a failed run stops the table
+MODEL_RECORDS_OUT ?= build/signoff/model_records
+MODEL_RECORDS_DOC ?= doc/model_records.rst
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot,$(CROSSINGS)
+MODEL_SAMPLES := 200
+MODEL_CORNERS_SIM := $(SIGNOFF) sim $(CROSSINGS_CONFIG) model_fine --corner $(MODEL_CORNERS) --samples 0
+MODEL_SAMPLES_SIM := $(SIGNOFF) sim $(CROSSINGS_CONFIG) model_fine --corner tt --samples $(MODEL_SAMPLES)
+
+model-records: views
+	@$(MODEL_CORNERS_SIM) -j $(JOBS) --out $(MODEL_RECORDS_OUT)/corners; status=$$?; \
+	  if [ $$status -gt 1 ]; then echo "model-records: signoff exited $$status" >&2; exit 1; fi
+	@$(MODEL_SAMPLES_SIM) -j $(JOBS) --out $(MODEL_RECORDS_OUT)/samples; status=$$?; \
+	  if [ $$status -gt 1 ]; then echo "model-records: signoff exited $$status" >&2; exit 1; fi
+	@$(PYTHON) scripts/model_records.py $(MODEL_RECORDS_DOC) --config $(CROSSINGS_CONFIG) \
+	  --corners-values $(MODEL_RECORDS_OUT)/corners/spec/values.csv \
+	  --samples-values $(MODEL_RECORDS_OUT)/samples/spec/values.csv \
+	  --corners $(MODEL_CORNERS) --samples $(MODEL_SAMPLES) \
+	  --row model_linearity_fine --samples-row model_linearity_fine_mismatch \
+	  --command "$(MODEL_CORNERS_SIM); $(MODEL_SAMPLES_SIM)"
+
 # Run the sign-off of every configuration at every corner
 signoff: views
 	@for config in $(CONFIGS); do \
@@ -86,9 +108,12 @@ test-tools:
 	@$(PYTHON) -c 'import pytest, numpy' 2>/dev/null \
 	  || $(PYTHON) -m pip install --quiet -r requirements-test.txt
 
-# Redraw the datasheet plots from the last sign-off run
-plots:
-	$(PYTHON) scripts/plot_datasheet.py build/signoff/frictiongain doc/img
+# Redraw the datasheet plots from the last sign-off run and a level sweep of THD at tt
+PLOTS_OUT ?= build/signoff/plots
+
+plots: views
+	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) thd_levels --corner tt --samples 0 -j 1 --out $(PLOTS_OUT)
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/frictiongain $(PLOTS_OUT) doc/img
 
 clean:
 	rm -rf build
