@@ -108,11 +108,11 @@ test-tools:
 	@$(PYTHON) -c 'import pytest, numpy' 2>/dev/null \
 	  || $(PYTHON) -m pip install --quiet -r requirements-test.txt
 
-# Redraw the datasheet plots from the last sign-off run and a level sweep of THD at tt
+# Redraw the datasheet plots from the last sign-off run and a level sweep of THD at tt and ss_hot
 PLOTS_OUT ?= build/signoff/plots
 
 plots: views
-	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) thd_levels --corner tt --samples 0 -j 1 --out $(PLOTS_OUT)
+	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) thd_levels --corner tt,ss_hot --samples 0 -j 2 --out $(PLOTS_OUT)
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/frictiongain $(PLOTS_OUT) doc/img
 
 clean:

@@ -17,6 +17,8 @@ cload_n outn 0 2p
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 ac dec 40 10 10meg
 let gain_db = vdb(outp, outn)
 meas ac midband_db find gain_db at=1k
@@ -24,5 +26,12 @@ let corner_db = midband_db - 3
 meas ac bw_hz when gain_db=corner_db fall=1
 let bw_khz = bw_hz/1000
 echo bw_khz = $&bw_khz
+wrdata response_max.txt gain_db
+
+* response at minimum gain, for the datasheet
+alter vctrl dc = 0.9
+ac dec 40 10 10meg
+let gain_db = vdb(outp, outn)
+wrdata response_min.txt gain_db
 .endc
 .end

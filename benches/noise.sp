@@ -17,10 +17,17 @@ cload_n outn 0 2p
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 * ngspice over-counts a flat spectrum by 3% at 20 points a decade; 400 points agree to 0.1%
 noise v(outp, outn) vdiff dec 400 10 20k
 setplot noise2
 let input_uv = inoise_total*1e6
 echo input_uv = $&input_uv
+
+* input-referred spectrum, for the datasheet
+setplot noise1
+let input_density = inoise_spectrum
+wrdata input_spectrum.txt input_density
 .endc
 .end

@@ -25,7 +25,7 @@ Second cell's output swing clipped by its cascode
     Four NC units in parallel as the folding cascode raised the fold node to 0.26 V, and a W=1 L=4 cascode dropped it to 0.13 V, where the sinks left saturation. THD at maximum gain was 1.1% and 2.1%. A W=2 L=2 cascode holds the fold near 0.19 V and gave 0.56% at tt.
 
 Range of 34.6 dB at ss_hot
-    Every line offset was a bias-generator current times a poly resistor, so the lines rose with the high-resistance corner and lost range at their floors. The splitter now takes all its line currents from vcm across an 800 kohm poly resistor, so each offset is a resistor ratio. The range at ss_hot became 41.0 dB.
+    Every line offset was a bias-generator current times a poly resistor, so the lines rose with the high-resistance corner and lost range at their floors. The splitter now takes all its line currents from vcm across a poly resistor (in the design as built, three 186.67 um segments of res_high_po, about 560 kohm), so each offset is a resistor ratio. The range at ss_hot became 41.0 dB.
 
 Replicas at an inversion level of 0.5
     Replicas sized for zero overdrive at every temperature, with the centre set by a resistor-ratio current instead, spread the floors further over the corners (the first cell's R2 from 0.052 V to 0.151 V at maximum gain) and cut the range at ff_hot to 37.4 dB. The replicas went back to an inversion level of about 2.
@@ -79,3 +79,9 @@ Second cell's output runs away at sf_cold (open)
 
 R1 at maximum gain is 5.2/gm, not 8/gm
     With its partner conducting at maximum gain, R1 comes to 222 kohm against a pair gm of 23.4 uS at tt in the first cut, which is 5.2/gm. The 2/gm term then takes about 2.9 dB off the top of the first cell's law, against 1.9 dB at 8/gm. The redesign for noise kept the ratio, doubling the gm and halving R1. The range still meets its limit at every corner.
+
+Model 2.4 dB above the transistors at maximum gain
+    The first cut of the gain-law model used 2R2/(R1 + 2/gm) with each triode element fitted to a law whose weak-inversion slope was half the device's, and it read 2.4 dB high at tt. Three causes were found, one cell at a time, against operating points of the schematic. The triode law lacked the EKV factor exp(x)/(1 + exp(x)), which left fits 15% to 75% off. The first cell's pair has its bulk at VSS, so the source signal also acts on gmb, which lengthens R1 by 1 + gmb/gm (0.22), worth 1.5 dB. The gm and gmb came from one-sided 1 mV steps, which read an exponential device 1.5% high and low; central steps fixed that. With the folding loss and the output resistance added, the error fell to 0.2 dB at tt.
+
+Model 2.5 dB below the transistors at ss_cold
+    At ss, 1.62 V and -40 C the second cell's PMOS tails leave saturation (1.2 Mohm a side against R1p of 0.8 Mohm), and each tail stands across its half of R1p. The model now takes each tail's output resistance from its unit copy and puts it across R1, and the error at ss_cold is 0.12 dB. The same run showed that the triode fits had to weigh each point against the element's least conductance, because at -40 C the partner's deep weak-inversion points had steered the fit 5% off.

@@ -57,9 +57,9 @@ def write(path, command, corners, summary, limit):
         "=============================",
         "",
         "The model bench with a 1 mV control step (601 points from 0.9 V to 1.5 V) gives the",
-        "dB-linearity of the gain law, from block simulations of the extracted first cell and",
-        "the schematics of the other blocks. These figures come from the model, not from the",
-        f"chain's own gain sweep. Limit: {limit}.",
+        "dB-linearity of the gain law, from block simulations in which the first cell is its",
+        "extracted layout and the other blocks are schematics. These figures come from the",
+        f"model, not from the chain's own gain sweep. Limit: {limit}.",
         "",
         "This file is written by scripts/model_records.py from the run",
         "",
@@ -81,6 +81,10 @@ def write(path, command, corners, summary, limit):
         "",
         "Linearity in mismatch at tt",
         "---------------------------",
+        "",
+        "In mismatch, the gate lines and bias nodes come from the sample's own chain, but the",
+        "copies of the triode devices and of the source units take draws of their own, so",
+        "each sample's laws are statistically like the chain's devices, not the same devices.",
         "",
         f"{summary['count']} fixed-seed samples: mean {summary['mean']:.3f} dB, sigma "
         f"{summary['sigma']:.3f} dB, from {summary['lowest']:.3f} dB to "

@@ -4,10 +4,31 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gainfit
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+LAW_CORNERS = ["tt", "ss_cold", "ff_hot"]
+SPREAD_CORNERS = ["tt", "ss_hot"]
+SOURCE = "first cell extracted"
+
+
+def read_columns(path, names):
+    """Read a whitespace table whose first line names its columns."""
+    if not path.exists():
+        sys.exit(f"plot_datasheet: {path} is missing; run the sign-off first")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    header = lines[0]
+    for name in names:
+        if name not in header:
+            sys.exit(f"plot_datasheet: {path} has no column {name}")
+    table = np.array(lines[1:], dtype=float)
+    if table.size == 0 or not np.all(np.isfinite(table)):
+        sys.exit(f"plot_datasheet: {path} holds no finite table")
+    print(f"read {path}")
+    return [table[:, header.index(name)] for name in names]
 
 
 def window_fit(vctrl, gain):
@@ -19,49 +40,84 @@ def window_fit(vctrl, gain):
     return inside, residual
 
 
-def main(run, out):
+def main(run, extra, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    run, out = Path(run), Path(out)
+    run, extra, out = Path(run), Path(extra), Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    curves = {}
-    for corner in CORNERS:
-        path = run / "spec" / "gain" / corner / "gain_curve.txt"
-        if not path.exists():
-            sys.exit(f"plot_datasheet: {path} is missing; run the sign-off first")
-        curves[corner] = gainfit.read_curve(path)
-        print(f"read {path}")
+    spec = run / "spec"
+    curves = {corner: read_columns(spec / "model" / corner / "model_curve.txt",
+                                   ["vctrl", "model_db", "chain_db"]) for corner in CORNERS}
 
-    def save(figure, axis, ylabel, title, name):
-        axis.set_xlabel("VCTRL (V)")
+    def save(figure, axis, xlabel, ylabel, title, name):
+        axis.set_xlabel(xlabel)
         axis.set_ylabel(ylabel)
-        axis.set_title(title)
-        axis.grid(True, alpha=0.3)
-        axis.legend()
+        axis.set_title(title, fontsize=10)
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=8)
         figure.tight_layout()
         figure.savefig(out / name)
+        plt.close(figure)
         print(f"wrote {out / name}")
 
-    # Draw the gain law at each corner
+    # Draw the gain law, transistors and model
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    for corner, (vctrl, gain) in curves.items():
-        axis.plot(vctrl, gain, label=corner)
-    save(figure, axis, "gain at 1 kHz (dB)", "Gain law, first cell extracted, signoff run", "gain_law.png")
+    for corner in LAW_CORNERS:
+        vctrl, model_db, chain_db = curves[corner]
+        line, = axis.plot(vctrl, chain_db, label=f"{corner}, transistors")
+        axis.plot(vctrl, model_db, linestyle="--", color=line.get_color(),
+                  label=f"{corner}, model")
+    save(figure, axis, "VCTRL (V)", "gain at 1 kHz (dB)",
+         f"Gain law, {SOURCE}, and the model", "gain_law.png")
 
     # Draw the deviation from the fitted line over each corner's window
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    for corner, (vctrl, gain) in curves.items():
-        inside, residual = window_fit(vctrl, gain)
-        axis.plot(vctrl[inside], residual, label=corner)
+    for corner in CORNERS:
+        vctrl, model_db, chain_db = curves[corner]
+        inside, residual = window_fit(vctrl, chain_db)
+        line, = axis.plot(vctrl[inside], residual, label=f"{corner}, transistors")
+        inside, residual = window_fit(vctrl, model_db)
+        axis.plot(vctrl[inside], residual, linestyle="--", color=line.get_color(),
+                  label=f"{corner}, model")
     for limit in (1.5, -1.5):
-        axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
-    save(figure, axis, "deviation from the fitted line (dB)",
+        axis.axhline(limit, color="k", linestyle=":", linewidth=0.8)
+    save(figure, axis, "VCTRL (V)", "deviation from the fitted line (dB)",
          "dB-linearity over the centred 36 dB window", "linearity.png")
+
+    # Draw the frequency response at both ends of the control range
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner in SPREAD_CORNERS:
+        for end, style in (("max", "-"), ("min", "--")):
+            frequency, gain = read_columns(spec / "ac" / corner / f"response_{end}.txt",
+                                           ["frequency", "gain_db"])
+            axis.semilogx(frequency, gain, linestyle=style, label=f"{corner}, {end}imum gain")
+    save(figure, axis, "frequency (Hz)", "differential gain (dB)",
+         f"Frequency response, 2 pF on each output, {SOURCE}", "response.png")
+
+    # Draw the input-referred noise density at maximum gain
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner in SPREAD_CORNERS:
+        frequency, density = read_columns(spec / "noise" / corner / "input_spectrum.txt",
+                                          ["frequency", "input_density"])
+        axis.loglog(frequency, 1e9 * density, label=corner)
+    save(figure, axis, "frequency (Hz)", "input noise (nV/rtHz)",
+         f"Input-referred noise at maximum gain, .noise, {SOURCE}", "noise.png")
+
+    # Draw THD against output level at maximum gain, from the level sweep
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner in SPREAD_CORNERS:
+        level, thd = read_columns(extra / "spec" / "thd_levels" / corner / "thd_levels.txt",
+                                  ["level_mvpp", "thd_pct"])
+        axis.semilogy(level, thd, marker="o", label=corner)
+    axis.axhline(1.0, color="k", linestyle=":", linewidth=0.8)
+    axis.axvline(400, color="k", linestyle=":", linewidth=0.8)
+    save(figure, axis, "differential output (mVpp)", "THD at 1 kHz (%)",
+         f"THD at maximum gain against output level, {SOURCE}", "thd_levels.png")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_datasheet.py RUN_FOLDER OUTPUT_FOLDER")
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_datasheet.py RUN_FOLDER LEVELS_RUN_FOLDER OUTPUT_FOLDER")
     main(*sys.argv[1:])
