@@ -18,11 +18,11 @@ INP/INN  +-v-----v-----v-+     |    |    |
                                   own CMFB
 ```
 
-Each triode element is a main device and a partner device whose gate sits 0.3 V lower (0.4 V lower for the second cell's R2, so that its partner is off at maximum gain), which stretches the conductance range without more overdrive. The PMOS R1p has no partner. Every gate line is centred on a replica of its device and driven by a mirrored copy of the steered current into a poly resistor, with all splitter currents referred to a poly resistor so that each line's offset is a resistor ratio. The [datasheet](doc/datasheet.rst) gives the ports, the gain law and the curves.
+Each NMOS triode element is a main device and a partner device whose gate sits about 0.26 V lower (about 0.34 V lower for the second cell's R2, so that its partner is off at maximum gain), which stretches the conductance range without more overdrive. The PMOS R1p has no partner. Every gate line is centred on a replica of its device and driven by a mirrored copy of the steered current into a poly resistor, with all splitter currents referred to a poly resistor so that each line's offset is a resistor ratio. A Python model of the gain law (scripts/gainlaw.py) takes its parameters from block simulations at each corner and agrees with the transistors within 0.12 dB. The [datasheet](doc/datasheet.rst) gives the ports, the gain law, the model and the curves, and xschem/frictiongain.sym places the amplifier in a schematic of your own.
 
 ## Results
 
-Figures come from `signoff run signoff/frictiongain.toml`. The first cell, vga_cell_n, is simulated from its extracted layout (capacitance only). bias_gen, ctrl_split and vga_cell_p are simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C) and ff_hot (ff, 1.98 V, 105 C), and mismatch runs 20 fixed-seed samples at tt. A figure that misses its limit is marked and stands in signoff/pending.
+Figures come from `signoff run signoff/frictiongain.toml`. The first cell, vga_cell_n, is simulated from its extracted layout (capacitance only). bias_gen, ctrl_split and vga_cell_p are simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C) and ff_hot (ff, 1.98 V, 105 C), and mismatch runs 20 fixed-seed samples at tt. A figure that misses its limit is marked and stands in signoff/pending. Every figure is from transistors with the first cell extracted, except the model's row.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -30,25 +30,35 @@ Figures come from `signoff run signoff/frictiongain.toml`. The first cell, vga_c
 | Gain range | at least 40 dB | 47.6 dB | 42.5 dB (ff_hot) |
 | Gain range, stretch | 50 dB, not binding | 47.6 dB | 42.5 dB (ff_hot), missed |
 | Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.55 dB | 1.03 dB (ss_cold) |
-| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 1.09 dB | |
+| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 1.13 dB | |
 | -3 dB bandwidth at maximum gain | at least 40 kHz | 64.4 kHz | 42.3 kHz (ss_hot) |
 | THD, 400 mVpp out, maximum gain | at most 1% | 0.50% | 2.07% (ss_hot), missed |
-| The same in mismatch, 20 samples at tt | at most 1% | 6 of 20 samples over, worst 2.39%, missed | |
+| The same in mismatch, 20 samples at tt | at most 1% | 11 of 20 samples over, worst 2.22%, missed | |
 | Output level at which THD is judged | 392 mVpp to 408 mVpp | 400.0 mVpp | 400.0 mVpp in every corner and sample |
 | THD, 200 mVpp in, minimum gain | at most 1% | 0.44% | 0.75% (ss_cold) |
 | Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 20.5 uVrms | 33.9 uVrms (ss_hot) |
-| Output offset at maximum gain, 20 samples at tt | within +/-100 mV | -49 mV to +128 mV (sigma 40 mV), missed | |
+| Output offset at maximum gain, 20 samples at tt | within +/-100 mV | -37 mV to +90 mV (sigma 30 mV) | |
 | Phase margin, first cell's common-mode loop | at least 50 deg | 84.9 deg | 78.6 deg (ss_cold) |
 | Phase margin, second cell's common-mode loop | at least 50 deg | 81.6 deg | 81.6 deg (tt) |
 | Start-up to both common modes within 20 mV of their final values | at most 1000 us | 70.3 us | 74.3 us (ss_hot) |
 | Steady output common-mode error of either cell against vcm | at most 25 mV | 7.2 mV | 14.7 mV (ss_cold) |
 | Supply power, idle | at most 60 uW | 50.0 uW | tt only |
 | Transient gain span, control ramped | at least 40 dB | 47.4 dB | 42.3 dB (ff_hot) |
-| Model against transistors | at most 1 dB | not built yet | |
+| Model against transistors, gain versus control | at most 1 dB | 0.07 dB | 0.12 dB (ss_cold) |
+
+The mismatch samples are a new set since bias_gen, ctrl_split and vga_cell_p were redrawn, because their devices were renamed. With the earlier set one sample of 20 reached +128 mV of output offset, so that row is met on this set but remains marginal (sigma 30 mV to 39 mV). The datasheet gives both sets.
 
 The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 193.1 um by 118.6 um (22,903 um2). `signoff run signoff/vga_cell_n.toml` ends in `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's decks, an LVS match of its 74 devices, and the first cell's own bandwidth at maximum gain, loaded by the second cell, of 807 kHz at tt and 640 kHz at ss_cold (at least 160 kHz) from its extracted netlist.
 
 ![First gain cell layout](doc/img/vga_cell_n_layout.png)
+
+## Release status
+
+`signoff run signoff/frictiongain.toml --release` was run once on this state of the project and ended with
+
+    SIGNOFF FAIL frictiongain (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+The failed items are the rows that stand in signoff/pending (THD at maximum gain at ss_hot, in mismatch and at the input common-mode ends, and the overdrive floors r1_floor, r2a_floor and r2b_floor). None of them carries three recorded attempts that show it out of reach in the locked limits, so no release can be cut. `signoff run signoff/vga_cell_n.toml --release` ended with `SIGNOFF PASS vga_cell_n: 6 passed; not applicable: lef, rebuilt, goals`.
 
 ## Using it
 
@@ -64,7 +74,7 @@ Run the tests of the project's own code:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/ at every corner, with the mismatch samples and the planted faults. `make plots` redraws the datasheet plots from the last sign-off run. `make layout` draws the first gain cell into build/layout, and `make layout-plot` redraws its picture.
+`make signoff` runs `signoff run` on every configuration in signoff/ at every corner, with the mismatch samples and the planted faults. `make plots` sweeps THD against output level at tt and ss_hot and redraws the datasheet plots from it and the last sign-off run. `make model-records` runs the model at a 1 mV control step at every corner and crossing and in 200 mismatch samples at tt, and writes [doc/model_records.rst](doc/model_records.rst). `make layout` draws the first gain cell into build/layout, and `make layout-plot` redraws its picture.
 
 `make crossings` runs the gain, ac, thd, noise, cmloop, startup and split benches at the crossings of process, supply, temperature and poly that the sign-off corners leave out, and writes the results to [doc/crossings.rst](doc/crossings.rst). Its configuration is kept in crossings/, outside signoff/, so CI does not run it. Set `JOBS` to the number of cores it may use (all of them by default).
 
@@ -72,12 +82,12 @@ Run the tests of the project's own code:
 
 | Path | Contents |
 |---|---|
-| xschem/ | the four leaf schematics: bias_gen, ctrl_split, vga_cell_n, vga_cell_p |
+| xschem/ | the four leaf schematics (bias_gen, ctrl_split, vga_cell_n, vga_cell_p) and the top-level symbol |
 | layout/vga_cell_n.tcl | the Magic script that draws the first gain cell |
 | spice/frictiongain.spice | the top level in SPICE, with wire loads between blocks |
 | benches/ | ngspice testbenches, one per figure group |
-| scripts/ | the gain-law fit, the datasheet plots, the typical-run summary and the crossings table |
+| scripts/ | the gain-law model and its bench, the gain-law fit, the datasheet plots, the typical-run summary, the crossings table and the model records |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| crossings/ | the configuration of the crossings run, outside CI |
+| crossings/ | the configuration of the runs outside CI: the crossings, the model records and the THD level sweep |
 | tests/ | tests of the project's own code, their cases and the planted faults |
 | doc/ | datasheet, design review, design failures and the crossings table |
