@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from config_files import InputError
-from crossings_table import read_config, read_values
+from crossings_table import limit_text, margin, read_config, read_values
 
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
 
@@ -28,8 +28,7 @@ def corner_table(values, row, corners):
         if corner not in found:
             raise InputError(f"row {row['name']} has no value at {corner}")
         value = found[corner]["value"]
-        met = row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
-        lines.append((corner, value, "met" if met else "missed"))
+        lines.append((corner, value, "met" if margin(row, value) >= 0 else "missed"))
     return lines
 
 
@@ -43,8 +42,7 @@ def sample_summary(values, row, count):
     if len(samples) != count:
         raise InputError(f"row {row['name']} has {len(samples)} samples, {count} were asked for")
     figures = list(samples.values())
-    missed = sorted(number for number, value in samples.items()
-                    if not row.get("min", -float("inf")) <= value <= row.get("max", float("inf")))
+    missed = sorted(number for number, value in samples.items() if margin(row, value) < 0)
     worst = max(samples, key=lambda number: samples[number])
     return {"count": count, "mean": statistics.fmean(figures),
             "sigma": statistics.pstdev(figures), "lowest": min(figures),
@@ -125,10 +123,8 @@ def main(arguments):
         print(f"model_records: {error}", file=sys.stderr)
         return 2
 
-    limit = " and ".join(part for part in (
-        f"at least {row['min']:g} {row.get('unit', '')}" if "min" in row else "",
-        f"at most {row['max']:g} {row.get('unit', '')}" if "max" in row else "") if part)
-    write(options.output, options.command, corners, summary, limit.strip())
+    limit = f"{limit_text(row)} {row.get('unit', '')}".strip()
+    write(options.output, options.command, corners, summary, limit)
     missed = [corner for corner, _, result in corners if result == "missed"]
     print(f"model_records: wrote {options.output}; corners missed: {', '.join(missed) or 'none'}; "
           f"samples missed: {len(summary['missed'])} of {summary['count']}")
