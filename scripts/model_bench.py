@@ -319,13 +319,11 @@ def simulate_units(folder, header, netlist, probes):
                   f"{gainlaw.NOISE_HIGH_HZ:g}",
                   f"setplot noise{2 * run}", f"let noise_u{index} = onoise_total",
                   f"print noise_u{index}"]
-    for stage, step in UNIT_STEPS.items():
-        if step:
-            lines += [f"alterparam {step[0]} = {step[1]}", "reset"]
-        lines += ["op"] + [f"let i_{stage}_u{index} = i(vm_u{index})\nprint i_{stage}_u{index}"
-                           for index in range(count)]
-        if step:
-            lines += [f"alterparam {step[0]} = 0"]
+    for stage, (terminal, value) in UNIT_STEPS.items():
+        lines += [f"alterparam {terminal} = {value}", "reset", "op"]
+        lines += [f"let i_{stage}_u{index} = i(vm_u{index})\nprint i_{stage}_u{index}"
+                  for index in range(count)]
+        lines += [f"alterparam {terminal} = 0"]
     lines += [".endc", ".end", ""]
     text = run_deck(folder, "units", "\n".join(lines), [])
     names = [f"noise_u{index}" for index in noisy]
@@ -386,7 +384,7 @@ def simulate_chain(folder, header, netlist, top, vctrl):
              "  destroy $acplot", "  let index = index + 1", "end",
              "wrdata chain.txt gain_db",
              f"alter vctrl dc = {vctrl[-1]:.6f}",
-             "noise v(outp, outn) vdiff dec 400 10 20k", "setplot",
+             "noise v(outp, outn) vdiff dec 400 10 20k", "setplot noise2",
              "let chain_noise_uv = inoise_total*1e6",
              "echo chain_noise_uv = $&chain_noise_uv", ".endc", ".end", ""]
     text = run_deck(folder, "chain", "\n".join(lines), ["chain.txt"])
