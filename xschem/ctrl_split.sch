@@ -110,11 +110,14 @@ N 880 450 880 600 {}
 N 1130 450 1130 600 {}
 N 1130 210 1060 210 {}
 N 1130 180 1130 0 {}
-N 1130 390 1130 300 {}
-N 1130 300 1130 240 {}
-N 1130 300 1210 300 {}
-N 1210 300 1210 210 {}
-N 1210 210 1170 210 {}
+N 1130 240 1130 270 {}
+N 1130 330 1130 360 {}
+N 1130 360 1130 390 {}
+N 1130 360 1250 360 {}
+N 1250 360 1250 210 {}
+N 1250 210 1170 210 {}
+N 1130 300 1060 300 {}
+N 1170 300 1190 300 {}
 N 1430 0 3210 0 {}
 N 1430 520 3210 520 {}
 N 2010 80 1990 80 {}
@@ -481,14 +484,14 @@ model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 320 210 0 0 {name=l6 sig_type=std_logic lab=vcm}
 C {sky130_fd_pr/pfet_01v8.sym} 650 210 0 1 {name=MRD
-W=2
-L=2.5
+W=16
+L=10
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -497,14 +500,14 @@ sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 860 210 0 0 {name=MRC
-W=2
-L=2.5
+W=16
+L=10
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -535,14 +538,14 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 670 510 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 420 0 1 {name=MRN
-W=2
-L=8
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -551,15 +554,15 @@ sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 810 420 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1110 420 0 0 {name=MRK
-W=2
-L=8
+C {sky130_fd_pr/nfet_01v8.sym} 1110 420 0 0 {name=MRK[4:1]
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -569,9 +572,26 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 420 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 940 360 0 0 {name=l13 sig_type=std_logic lab=vbnr}
-C {sky130_fd_pr/pfet_01v8.sym} 1150 210 0 1 {name=MRP
+C {sky130_fd_pr/pfet_01v8.sym} 1150 210 0 1 {name=MRP[4:1]
+W=10
+L=20
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 210 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1150 300 0 1 {name=MRPC[4:1]
 W=4
-L=8
+L=1
 nf=1
 mult=1
 ad=1.16
@@ -585,19 +605,20 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 210 0 0 {name=l14 sig_type=std_logic lab=VDD}
-C {devices/lab_wire.sym} 1190 300 0 0 {name=l15 sig_type=std_logic lab=vbpr}
+C {devices/lab_pin.sym} 1060 300 0 0 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1190 300 0 1 {name=l102 sig_type=std_logic lab=vbpc}
+C {devices/lab_wire.sym} 1210 360 0 0 {name=l15 sig_type=std_logic lab=vbpr}
 C {devices/lab_pin.sym} 1430 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1430 520 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2030 80 0 0 {name=MFA[2:1]
-W=4
-L=8
+W=10
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -627,14 +648,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2120 240 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} 1990 240 0 0 {name=p3 lab=VCTRL sim_pinnumber=3}
 C {sky130_fd_pr/nfet_01v8.sym} 2030 420 0 0 {name=MTA
-W=2
-L=8
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -664,14 +685,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1730 210 0 0 {name=l25 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1860 210 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1770 420 0 0 {name=MDA
-W=2
-L=8
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -682,14 +703,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1860 420 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1750 360 0 0 {name=l28 sig_type=std_logic lab=dn}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 420 0 1 {name=MKDN
-W=2
-L=8
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -699,14 +720,14 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 420 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1510 80 0 0 {name=MQDN
-W=4
-L=8
+W=10
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -717,14 +738,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1600 80 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1430 80 0 0 {name=l31 sig_type=std_logic lab=pdn}
 C {sky130_fd_pr/pfet_01v8.sym} 2610 80 0 1 {name=MFB[2:1]
-W=4
-L=8
+W=10
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -754,14 +775,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2520 240 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} 2650 240 0 1 {name=p4 lab=VREF sim_pinnumber=4}
 C {sky130_fd_pr/nfet_01v8.sym} 2610 420 0 1 {name=MTB
-W=2
-L=8
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -791,14 +812,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2910 210 0 1 {name=l39 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 2780 210 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2870 420 0 1 {name=MDB
-W=2
-L=8
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -809,14 +830,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2780 420 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 2890 360 0 0 {name=l42 sig_type=std_logic lab=up}
 C {sky130_fd_pr/nfet_01v8.sym} 3090 420 0 0 {name=MKUP
-W=2
-L=8
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -826,14 +847,14 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 3180 420 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3130 80 0 1 {name=MQUP
-W=4
-L=8
+W=10
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -845,19 +866,19 @@ C {devices/lab_pin.sym} 3040 80 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3210 80 0 1 {name=l45 sig_type=std_logic lab=pup}
 C {sky130_fd_pr/res_high_po.sym} 2220 330 1 0 {name=RS1
 W=0.35
-L=160.0
+L=152
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2320 330 1 0 {name=RS2
 W=0.35
-L=160.0
+L=152
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2420 330 1 0 {name=RS3
 W=0.35
-L=160.0
+L=152
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -883,14 +904,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 3730 80 0 0 {name=l49 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 3860 80 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4030 80 0 0 {name=MS2R[3:2]
-W=4
-L=8
+W=10
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -936,14 +957,14 @@ model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_wire.sym} 3870 270 0 0 {name=l55 sig_type=std_logic lab=r1ptop}
 C {sky130_fd_pr/nfet_01v8.sym} 3770 600 0 0 {name=ML1PC
-W=2
-L=8
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1007,14 +1028,14 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 4420 760 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4330 80 0 0 {name=MW1P
-W=4
-L=8
+W=10
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1099,14 +1120,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 640 2060 0 0 {name=l73 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 770 2060 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 940 2060 0 0 {name=MS1R[3:2]
-W=2
-L=8
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1117,14 +1138,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 900 2060 0 0 {name=l75 sig_type=std_logic lab=vbnr}
 C {devices/lab_pin.sym} 1030 2060 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1380 0 0 {name=ML1N
-W=4
-L=8
+W=10
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1135,14 +1156,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1160 1380 0 0 {name=l77 sig_type=std_logic lab=pup}
 C {devices/lab_pin.sym} 1290 1380 0 1 {name=l78 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 1380 0 0 {name=ML1NO
-W=4
-L=8
+W=9.6
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.784
+pd=19.78
+as=2.784
+ps=19.78
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1153,14 +1174,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1380 0 0 {name=l79 sig_type=std_logic lab=vbpr}
 C {devices/lab_pin.sym} 1550 1380 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 940 1380 0 0 {name=ML1NC
-W=4
-L=8
+W=10
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1237,14 +1258,14 @@ mult=1}
 C {devices/lab_pin.sym} 1520 1690 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/opin.sym} 1740 1780 0 0 {name=p11 lab=vg1nx sim_pinnumber=11}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 2060 0 0 {name=MO1N
-W=2
-L=8
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1329,14 +1350,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 3300 2060 0 0 {name=l102 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 3430 2060 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3080 2060 0 0 {name=MYS[6:2]
-W=2
-L=8
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1347,14 +1368,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 3040 2060 0 0 {name=l104 sig_type=std_logic lab=vbnr}
 C {devices/lab_pin.sym} 3170 2060 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2560 1380 0 0 {name=ML2A
-W=4
-L=8
+W=10
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1365,14 +1386,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1380 0 0 {name=l106 sig_type=std_logic lab=pdn}
 C {devices/lab_pin.sym} 2650 1380 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 1380 0 0 {name=ML2AO
-W=4
-L=8
+W=9.6
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.784
+pd=19.78
+as=2.784
+ps=19.78
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1383,14 +1404,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2260 1380 0 0 {name=l108 sig_type=std_logic lab=vbpr}
 C {devices/lab_pin.sym} 2390 1380 0 1 {name=l109 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2820 1380 0 0 {name=ML2AC
-W=4
-L=8
+W=10
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1473,14 +1494,14 @@ mult=1}
 C {devices/lab_pin.sym} 2360 1690 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {devices/opin.sym} 2060 1780 0 1 {name=p13 lab=vg2ax sim_pinnumber=13}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 2060 0 0 {name=MO2A
-W=2
-L=8
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1491,14 +1512,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2260 2060 0 0 {name=l121 sig_type=std_logic lab=vbnr}
 C {devices/lab_pin.sym} 2390 2060 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3860 1380 0 0 {name=ML2B
-W=4
-L=8
+W=10
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1509,14 +1530,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 3820 1380 0 0 {name=l123 sig_type=std_logic lab=pdn}
 C {devices/lab_pin.sym} 3950 1380 0 1 {name=l124 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4120 1380 0 0 {name=ML2BO[1:0]
-W=4
-L=8
+W=9.6
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.784
+pd=19.78
+as=2.784
+ps=19.78
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1527,14 +1548,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 4080 1380 0 0 {name=l125 sig_type=std_logic lab=vbpr}
 C {devices/lab_pin.sym} 4210 1380 0 1 {name=l126 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 1380 0 0 {name=ML2BC
-W=4
-L=8
+W=10
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1603,14 +1624,14 @@ mult=1}
 C {devices/lab_pin.sym} 4180 1690 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/opin.sym} 4400 1780 0 0 {name=p15 lab=vg2bx sim_pinnumber=15}
 C {sky130_fd_pr/nfet_01v8.sym} 4120 2060 0 0 {name=MO2B
-W=2
-L=8
+W=5
+L=20
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
