@@ -20,7 +20,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlists views typical $(BENCHES:%=bench-%) crossings model-records signoff test \
-	test-tools plots clean
+	test-tools bench-tools plot-tools plots clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -49,10 +49,10 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $$(wildcard xschem/$$*.sym) $(XSCHEMRC)
 # A missed row that stands in signoff/pending does not stop the run, a failed run does.
 TYPICAL := $(PYTHON) scripts/typical.py --signoff "$(SIGNOFF)" --jobs $(JOBS) --out $(TYPICAL_OUT)
 
-typical: views
+typical: views bench-tools
 	@$(TYPICAL) $(BENCHES)
 
-$(BENCHES:%=bench-%): bench-%: views
+$(BENCHES:%=bench-%): bench-%: views bench-tools
 	@$(TYPICAL) $*
 
 # Run each block's shortest benches at the crossings of the specified ranges, then tabulate
@@ -65,7 +65,7 @@ CROSSINGS_OUT ?= build/signoff/crossings
 CROSSINGS_DOC ?= doc/crossings.rst
 CROSSINGS_SIM := $(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS) --samples 0
 
-crossings: views
+crossings: views bench-tools
 	@$(CROSSINGS_SIM) -j $(JOBS) --out $(CROSSINGS_OUT); status=$$?; \
 	  if [ $$status -gt 1 ]; then echo "crossings: signoff exited $$status" >&2; exit 1; fi
 	@$(PYTHON) scripts/crossings_table.py $(CROSSINGS_DOC) --config $(CROSSINGS_CONFIG) \
@@ -81,7 +81,7 @@ MODEL_SAMPLES := 200
 MODEL_CORNERS_SIM := $(SIGNOFF) sim $(CROSSINGS_CONFIG) model_fine --corner $(MODEL_CORNERS) --samples 0
 MODEL_SAMPLES_SIM := $(SIGNOFF) sim $(CROSSINGS_CONFIG) model_fine --corner tt --samples $(MODEL_SAMPLES)
 
-model-records: views
+model-records: views bench-tools
 	@$(MODEL_CORNERS_SIM) -j $(JOBS) --out $(MODEL_RECORDS_OUT)/corners; status=$$?; \
 	  if [ $$status -gt 1 ]; then echo "model-records: signoff exited $$status" >&2; exit 1; fi
 	@$(MODEL_SAMPLES_SIM) -j $(JOBS) --out $(MODEL_RECORDS_OUT)/samples; status=$$?; \
@@ -94,7 +94,7 @@ model-records: views
 	  --command "$(MODEL_CORNERS_SIM); $(MODEL_SAMPLES_SIM)"
 
 # Run the sign-off of every configuration at every corner
-signoff: views
+signoff: views bench-tools
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -108,10 +108,22 @@ test-tools:
 	@$(PYTHON) -c 'import pytest, numpy' 2>/dev/null \
 	  || $(PYTHON) -m pip install --quiet -r requirements-test.txt
 
+# Install what the benches' scripts import
+# signoff starts gainfit.py and model_bench.py as python3 from PATH whatever PYTHON names,
+# so numpy is checked and installed there.
+bench-tools:
+	@python3 -c 'import numpy' 2>/dev/null \
+	  || python3 -m pip install --quiet -r requirements-benches.txt
+
+# Install what the datasheet plots import
+plot-tools:
+	@$(PYTHON) -c 'import matplotlib, numpy' 2>/dev/null \
+	  || $(PYTHON) -m pip install --quiet -r requirements-plots.txt
+
 # Redraw the datasheet plots from the last sign-off run and a level sweep of THD at tt and ss_hot
 PLOTS_OUT ?= build/signoff/plots
 
-plots: views
+plots: views plot-tools
 	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) thd_levels --corner tt,ss_hot --samples 0 -j 2 --out $(PLOTS_OUT)
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/frictiongain $(PLOTS_OUT) doc/img
 

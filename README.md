@@ -62,7 +62,7 @@ The failed items are the rows that stand in signoff/pending (THD at maximum gain
 
 ## Using it
 
-You need the tools this project runs on: ngspice, xschem, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with numpy, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means every failing item stands in signoff/pending.
+You need the tools this project runs on: ngspice, xschem, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with pip (each make target installs the Python packages that it imports, such as numpy and matplotlib, when they are missing), and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means every failing item stands in signoff/pending.
 
 Run the whole chain at the typical corner, one bench after another:
 
