@@ -10,14 +10,20 @@ T {MRS[4:1] reference copy source, 2 uA
 MRF follower on vcm, weak inversion
 MRD diode at about 25 times the density of MRF, so RREF sees vcm less a PTAT step
 and the line offsets grow when cold, to offset the replicas' own PTAT overdrive
-RREF1 to RREF3 560 kohm, 0.5 uA from vcm
+MRD, MRC W=16 L=10, 160 um2 each, so their mismatch moves every line by under 1 mV
+RREF1 to RREF3 560 kohm, 0.42 uA from vcm
 MRC copy of the reference current into MRN
-MRN and MRP local lines vbnr and vbpr, scale as 1/R, so every line offset is a resistor ratio} 320 640 0 0 0.25 0.25 {}
+MRN and MRP local lines vbnr and vbpr, scale as 1/R, so every line offset is a resistor ratio
+unit mirrors W=5 L=20 (N) and W=10 L=20 (P): every line copies about ten of them,
+and a 1% unit error moves a line by about 4 mV
+MRK[4:1], MRP[4:1] four units each, because every fold and offset source copies vbpr
+MRPC[4:1] cascode at vbpc, holds MRP at the fold sources' drain voltage,
+since an L=20 copy at 0.27 V carries 3% less than its diode} 320 640 0 0 0.25 0.25 {}
 T {steering pair and its mirrors} 1430 -90 0 0 0.4 0.4 {}
 T {MA, MB steering pair, weak inversion
-RS1 to RS3 480 kohm of degeneration, sets 0.35 uA of steering at 0.3 V
-MTA, MTB split tails, 0.5 uA each
-MFA, MFB fold sources, 2 units for 1 uA a side
+RS1 to RS3 456 kohm of degeneration, sets the line swing
+MTA, MTB split tails, one unit each
+MFA, MFB fold sources, 2 units a side
 MCA, MCB fold cascodes, keep the pair drains near VDD - 0.2 V over the control range
 MDA, MDB mirror diodes of the steered current
 MKDN, MKUP copy into the PMOS master diodes MQDN, MQUP
@@ -41,6 +47,7 @@ MS1R1 sink of the diode current
 MS1R[3:2] sink of the replica current} 380 2180 0 0 0.25 0.25 {}
 T {ML1N line current, rises with VCTRL
 ML1NO feeds the partner offset, MO1N sinks it
+ML1NO W=9.6, 4% under a unit for its higher drain voltage than the cascoded master
 ML1NC complement, holds the replica current
 R1N1 to R1N3 vg1n swing, 0.7 of the centre overdrive
 R1NX1 to R1NX3 partner offset, 0.3 V
@@ -49,7 +56,7 @@ replica diodes at an inversion level of about 2, which spreads the floors least 
 Cw_vg1n wire load estimate} 1160 2180 0 0 0.25 0.25 {}
 T {vg2a and vg2b lines on the vcm copy} 2060 1210 0 0 0.4 0.4 {}
 T {ML2A line current, falls with VCTRL
-ML2AO feeds the partner offset, MO2A sinks it
+ML2AO feeds the partner offset, MO2A sinks it, W=9.6 as ML1NO
 ML2AC complement, holds the replica current
 R2A1 to R2A4 vg2a swing
 R2AX1 to R2AX3 partner offset, 0.3 V
@@ -62,7 +69,7 @@ MYS1 sink of the diode current
 MYS[6:2] sink of the replica currents} 3040 2180 0 0 0.25 0.25 {}
 T {ML2B line current, falls with VCTRL
 ML2BO[1:0] one unit feeds the partner offset, which MO2B sinks,
-the other sets the centre offset for the narrower swing
+the other sets the centre offset for the narrower swing, both W=9.6 as ML1NO
 ML2BC complement, holds the replica current
 R2B1, R2B2 vg2b swing
 R2BX1 to R2BX3 partner offset, 0.4 V, off at maximum gain
