@@ -74,7 +74,7 @@ Each NMOS element has a partner device of the same size. Its gate line sits abou
 
 .. image:: img/gain_law.png
 
-The deviation from a least-squares line, over the 36 dB window centred on the mid-range gain, stays within 1.03 dB at every corner (extracted) and within 1.02 dB in the model.
+The deviation from a least-squares line, over the 36 dB window centred on the mid-range gain, stays within 0.95 dB at every corner (extracted) and within 0.95 dB in the model.
 
 .. image:: img/linearity.png
 
@@ -91,21 +91,21 @@ The same bench then simulates the chain's own 1 kHz gain at the same 61 control 
 
 The input-referred noise of the model sums, for each cell, R1's thermal noise times (1 + eta), the pair's drain noise over gm, each tail's current times (1 + eta) R1/2, each output current times ((1 + eta) R1 + 2/gm)/2, and R2's own current. The second cell's terms are divided by the first cell's gain, and the bench's two 1 kohm source resistances are a term of their own. The cascodes' and the common-mode loops' noise are left out.
 
-============================================ ======= ======= ======== ======= =======
-Figure                                       Source  tt      ss_cold  ss_hot  ff_hot
-============================================ ======= ======= ======== ======= =======
-Largest gain difference, row model_agreement model   0.073   0.115    0.036   0.021
-Gain at maximum control (dB)                 model   34.41   36.00    34.05   31.81
-                                             extr.   34.33   35.89    34.06   31.79
-Gain range (dB)                              model   47.74   47.19    43.43   42.56
-                                             extr.   47.65   47.05    43.40   42.52
-Deviation from the dB-linear fit (dB)        model   0.554   1.016    0.850   0.850
-                                             extr.   0.551   1.025    0.845   0.845
-Input noise, 10 Hz to 20 kHz (uVrms)         model   20.59   16.79    34.03   27.30
-                                             extr.   20.50   16.75    33.90   27.16
-============================================ ======= ======= ======== ======= =======
+============================================ ======= ======= ======== ======= ======= =======
+Figure                                       Source  tt      ss_cold  ss_hot  ff_hot  sf_cold
+============================================ ======= ======= ======== ======= ======= =======
+Largest gain difference, row model_agreement model   0.056   0.102    0.046   0.027   0.059
+Gain at maximum control (dB)                 model   34.63   37.31    35.29   31.27   33.46
+                                             extr.   34.57   37.21    35.33   31.27   33.40
+Gain range (dB)                              model   47.34   48.55    44.29   41.62   47.51
+                                             extr.   47.27   48.43    44.29   41.60   47.43
+Deviation from the dB-linear fit (dB)        model   0.575   0.852    0.784   0.948   0.614
+                                             extr.   0.572   0.861    0.781   0.945   0.630
+Input noise, 10 Hz to 20 kHz (uVrms)         model   20.89   16.82    34.10   27.62   16.45
+                                             extr.   20.80   16.78    33.95   27.48   16.39
+============================================ ======= ======= ======== ======= ======= =======
 
-At tt the model's noise budget at maximum gain is, in uVrms: first cell tails 12.0, first cell outputs (folding sources and sinks) 11.8, first cell R1 7.2, first cell pair 6.6, first cell R2 2.2, second cell 6.4 in all, source resistance 0.8.
+At tt the model's noise budget at maximum gain is, in uVrms: first cell tails 12.3, first cell outputs (folding sources and sinks) 12.0, first cell R1 7.3, first cell pair 6.6, first cell R2 2.2, second cell 6.4 in all, source resistance 0.8.
 
 At a 1 mV control step the model's deviation from the dB-linear fit stays within 1.29 dB at every corner and crossing, and within 1.49 dB in each of 200 mismatch samples at tt. doc/model_records.rst lists both.
 
@@ -114,42 +114,61 @@ Results
 
 Every row below is from transistors with the first cell extracted (*extracted*), except model_agreement, which compares the model with those transistors.
 
-================================================== ================ ======= ======== ======= =======
-Row                                                Limit            tt      ss_cold  ss_hot  ff_hot
-================================================== ================ ======= ======== ======= =======
-Gain at maximum control (dB)                       at least 26      34.3    35.9     34.1    31.8
-Gain range (dB)                                    at least 40      47.6    47.1     43.4    42.5
-Deviation from the dB-linear fit (dB)              at most 1.5      0.55    1.03     0.84    0.84
--3 dB bandwidth at maximum gain (kHz)              at least 40      64.4    74.0     42.3    56.2
-THD, 400 mVpp out, maximum gain (%)                at most 1        0.50    0.72     2.07    0.59
-THD, 200 mVpp in, minimum gain (%)                 at most 1        0.44    0.75     0.36    0.29
-Input noise, 10 Hz to 20 kHz (uVrms)               at most 50       20.5    16.7     33.9    27.2
-Phase margin, first cell's loop (deg)              at least 50      84.9    78.6     85.8    84.7
-Phase margin, second cell's loop (deg)             at least 50      81.6    82.9     81.9    82.4
-Start-up settling (us)                             at most 1000     70.3    67.5     74.3    73.3
-Output common-mode error, either cell (mV)         at most 25       7.2     14.7     4.5     14.7
-Transient gain span (dB)                           at least 40      47.4    47.0     43.0    42.3
-Model against transistors (dB)                     at most 1        0.07    0.12     0.04    0.02
-Supply power (uW)                                  at most 60       50.0
-================================================== ================ ======= ======== ======= =======
+================================================== ================ ======= ======== ======= ======= =======
+Row                                                Limit            tt      ss_cold  ss_hot  ff_hot  sf_cold
+================================================== ================ ======= ======== ======= ======= =======
+Gain at maximum control (dB)                       at least 26      34.6    37.2     35.3    31.3    33.4
+Gain range (dB)                                    at least 40      47.3    48.4     44.3    41.6    47.4
+Deviation from the dB-linear fit (dB)              at most 1.5      0.57    0.86     0.78    0.95    0.63
+-3 dB bandwidth at maximum gain (kHz)              at least 40      62.9    69.8     40.2    56.9    74.1
+THD, 400 mVpp out, maximum gain (%)                at most 1        0.51    0.81     2.11    0.58    0.21
+THD, 200 mVpp in, minimum gain (%)                 at most 1        0.44    0.81     0.38    0.26    0.95
+Input noise, 10 Hz to 20 kHz (uVrms)               at most 50       20.8    16.8     34.0    27.5    16.4
+Phase margin, first cell's loop (deg)              at least 50      77.6    73.8     77.4    81.1    77.3
+Phase margin, second cell's loop (deg)             at least 50      82.1    82.0     82.2    82.9    84.3
+Start-up settling (us)                             at most 1000     70.2    67.4     74.2    73.2    70.1
+Output common-mode error, either cell (mV)         at most 25       7.2     14.7     4.5     14.7    34.6
+Transient gain span (dB)                           at least 40      47.0    48.5     43.8    41.4    48.0
+Model against transistors (dB)                     at most 1        0.06    0.10     0.05    0.03    0.06
+Supply power (uW)                                  at most 60       52.2
+================================================== ================ ======= ======== ======= ======= =======
 
-THD at maximum gain misses its limit at ss_hot and stands in signoff/pending with its cause and its five recorded attempts (doc/failures.rst). The THD bench holds the output at 400 mVpp within 0.1% at every corner and sample.
+THD at maximum gain misses its limit at ss_hot and stands in signoff/pending with its cause and its five recorded attempts (doc/failures.rst). At sf_cold the THD figure is judged at 107.75 mVpp, because the second cell's output runs away before 400 mVpp there, and the first cell's common mode sits 34.6 mV low. Both stand in signoff/pending. Elsewhere the THD bench holds the output at 400 mVpp within 0.1%. The bandwidth at ss_hot meets its row by 0.4%.
 
-In 20 fixed-seed mismatch samples at tt (extracted), the worst deviation from the fit is 1.13 dB, the output offset at maximum gain spans -37 mV to +90 mV (sigma 30 mV), and THD at maximum gain spans 0.38% to 2.22%, with 11 samples over 1%, which stands in signoff/pending. Redrawing bias_gen, ctrl_split and vga_cell_p renamed their devices, so the fixed seeds now give each device a different draw. The corner figures did not move by more than 0.1%, but the samples are a new set: with the earlier set the offset spanned -49 mV to +128 mV (sigma 39 mV), so one sample of 20 fell outside the project's +/-100 mV row, and 6 samples were over 1% in THD. An output sigma of 30 mV to 39 mV leaves the +/-100 mV row marginal.
+Mismatch
+~~~~~~~~
+
+Each row below is judged in 20 fixed-seed samples (extracted), at tt and, where marked, at ss_hot. The CI's draw is the one ``signoff run`` makes. The second draw was run outside CI with ``signoff sim signoff/frictiongain.toml gain thd --corner tt --samples 20 --seed 2`` and ``signoff sim signoff/frictiongain.toml gain --corner ss_hot --samples 20 --seed 2``.
+
+============================================ ================ ========================== ==========================
+Figure                                       Limit            CI's draw                  Second draw
+============================================ ================ ========================== ==========================
+Gain at maximum control, tt (dB)             at least 26      29.9 to 37.1 (sigma 2.0)   31.0 to 38.0 (sigma 1.8)
+Gain at maximum control, ss_hot (dB)         at least 26      30.8 to 37.4 (sigma 1.8)   31.6 to 38.3 (sigma 1.7)
+Gain range, tt (dB)                          at least 40      43.9 to 49.1 (sigma 1.5)   45.4 to 49.5 (sigma 1.4)
+Gain range, ss_hot (dB)                      at least 40      40.9 to 45.7 (sigma 1.3)   42.2 to 46.2 (sigma 1.3)
+Deviation from the dB-linear fit, tt (dB)    at most 1.5      0.36 to 0.63               0.50 to 0.66
+Output offset at maximum gain, tt (mV)       +/-100           -129 to +37 (sigma 36.5)   -52 to +72 (sigma 34.2)
+Output offset at maximum gain, ss_hot (mV)   +/-100           -170 to +52 (sigma 50.5)   -79 to +102 (sigma 52)
+THD at maximum gain, tt                      at most 1%       14 of 20 over, worst 6.45% 8 of 20 over, worst 2.46%
+THD at maximum gain, ss_hot                  at most 1%       20 of 20 over, worst 4.42% not run
+============================================ ================ ========================== ==========================
+
+The gate lines vary with a sigma of 8.9 mV to 10.5 mV over vg1n, vg2a and vg2b at both ends of the control range, and 5.4 mV to 5.7 mV for vg1p (split bench, 20 fixed-seed samples at tt, run outside CI as ``signoff sim signoff/frictiongain.toml split --corner tt --samples 20``, since no row of CI draws the split bench in mismatch). Before the splitter's mirrors were resized they varied by 29 mV to 42 mV and moved together, and the maximum gain had a sigma of 4.8 dB. The offset and THD rows miss and stand in signoff/pending: the offset comes from the two cells' current sources (doc/failures.rst), and THD at maximum gain follows each sample's offset. The sample with the largest offset (-129 mV) is also the one whose output stops at 362.7 mVpp.
 
 The project also holds the overdrive floors of the plan as rows of its own, measured by the splitter bench from the simulated gds of a copy of each triode device (extracted):
 
-================================================ =========== ======= ======== ======= =======
-Device and end                                   Floor       tt      ss_cold  ss_hot  ff_hot
-================================================ =========== ======= ======== ======= =======
-R1 at minimum gain (V)                           0.15        0.155   0.128    0.164   0.178
-R1p at minimum gain (V)                          0.10        0.138   0.114    0.146   0.154
-First cell's R2 at maximum gain (V)              0.10        0.084   0.073    0.094   0.102
-Second cell's R2 at maximum gain (V)             0.25        0.227   0.219    0.214   0.230
-R1 at maximum gain (V), row r1_top               at least    0.578   0.520    0.509   0.586
+================================================ =========== ======= ======== ======= ======= =======
+Device and end                                   Floor       tt      ss_cold  ss_hot  ff_hot  sf_cold
+================================================ =========== ======= ======== ======= ======= =======
+R1 at minimum gain (V)                           0.15        0.154   0.124    0.158   0.180   0.122
+R1p at minimum gain (V)                          0.10        0.140   0.115    0.148   0.156   0.104
+First cell's R2 at maximum gain (V)              0.10        0.084   0.069    0.090   0.105   0.086
+Second cell's R2 at maximum gain (V)             0.25        0.222   0.206    0.205   0.232   0.191
+R1 at maximum gain (V), row r1_top               at least    0.565   0.512    0.505   0.583   0.504
                                                  0.45
-Supply less the highest NMOS line (mV)           120         297     165      174     471
-================================================ =========== ======= ======== ======= =======
+Supply less the highest NMOS line (mV)           120         308     146      177     474     172
+================================================ =========== ======= ======== ======= ======= =======
 
 Curves
 ------
@@ -175,7 +194,7 @@ bias_gen
     Takes IBIAS into four diode-connected P units and gives the unit gate lines vbn and vbp (0.5 uA in an nfet W=2 L=8 or a pfet W=4 L=8) and the wide-swing cascode lines vbnc and vbpc. vcm (0.40 V) is VREF divided by three in res_high_po. It is sized for 3.0 uA from VDD, including IBIAS.
 
 ctrl_split
-    An NMOS pair degenerated by 480 kohm of poly steers (VCTRL - VREF)/Rs between its halves. The drains fold through PMOS sources and cascodes into NMOS mirrors, which keeps them near VDD - 0.2 V over the whole control range. Mirrored copies of the steered current flow through a poly resistor per line into a diode-connected replica of the line's device. The replicas sit at the device's own source potential: the midpoint of R1 for vg1n, a copy of vcm for vg2a and vg2b, and a replica of the second pair's source for vg1p. Every current in the lines is referred to a poly resistor, so each line's offset from its replica is a resistor ratio. The voltage across that resistor is vcm less the difference of two PMOS source-gate voltages at densities about 25 to 1, a step that grows with temperature. The line offsets therefore shrink when hot and grow when cold, which offsets the replicas' own overdrive, itself proportional to temperature.
+    An NMOS pair degenerated by 456 kohm of poly steers (VCTRL - VREF)/Rs between its halves. The drains fold through PMOS sources and cascodes into NMOS mirrors, which keeps them near VDD - 0.2 V over the whole control range. Mirrored copies of the steered current flow through a poly resistor per line into a diode-connected replica of the line's device. The replicas sit at the device's own source potential: the midpoint of R1 for vg1n, a copy of vcm for vg2a and vg2b, and a replica of the second pair's source for vg1p. Every current in the lines is referred to a poly resistor, so each line's offset from its replica is a resistor ratio. The voltage across that resistor is vcm less the difference of two PMOS source-gate voltages at densities about 25 to 1, a step that grows with temperature. The line offsets therefore shrink when hot and grow when cold, which offsets the replicas' own overdrive, itself proportional to temperature. Every unit mirror is W=5 L=20 (NMOS) or W=10 L=20 (PMOS), because each line copies about ten of them and a 1% error in one unit moves a line by about 4 mV. The local PMOS line vbpr, which every fold source and offset source copies, comes from four units under a cascode at vbpc, so that it sees the fold sources' own drain voltage.
 
 vga_cell_n
     NMOS pair (two W=64 L=4 per side, 2.2 uA a side) on split tails, R1 (W=1 L=10 halves with partners) between the sources, folding PMOS sources 40 um long, PMOS cascodes and output sinks from vbn. Each current source is sized for mismatch and flicker noise: tails of four series pairs W=8 L=16 a side, folding sources of five series pairs W=8 L=20 a side fed from a copy of a tail unit, so that the output branch stays one tail unit (0.54 uA) over the corners. The common-mode loop senses both outputs against vcm with two PMOS pairs and trims a fifth of the output sink current through a small series-pair sink.
@@ -186,7 +205,7 @@ vga_cell_p
 Layout of the first cell
 ------------------------
 
-layout/vga_cell_n.tcl places the kit's devices through Magic's generators and wires them, and ``make layout`` writes build/layout/vga_cell_n.gds. The cell is 193.1 um by 118.6 um. The input pair is a common-centroid quad with dummies, R1 and R2 are interdigitated with their partners and dummies, the tails and folding sources of the two sides are interleaved, and R2 sits in an isolated p-well on deep n-well tied to vcm. Every port is labelled on metal4. ``signoff run signoff/vga_cell_n.toml`` passes DRC in both decks and LVS, and the extracted cell, loaded by the second cell, has a bandwidth at maximum gain of 807 kHz at tt, 640 kHz at ss_cold and 1110 kHz at ff_hot (at least 160 kHz). Its bench holds the gate lines at their tt levels at every corner.
+layout/vga_cell_n.tcl places the kit's devices through Magic's generators and wires them, and ``make layout`` writes build/layout/vga_cell_n.gds. The cell is 193.1 um by 118.6 um. The input pair is a common-centroid quad with dummies, R1 and R2 are interdigitated with their partners and dummies, the tails and folding sources of the two sides are interleaved, and R2 sits in an isolated p-well on deep n-well tied to vcm. Every port is labelled on metal4. ``signoff run signoff/vga_cell_n.toml`` passes DRC in both decks and LVS, and the extracted cell, loaded by the second cell, has a bandwidth at maximum gain of 796 kHz at tt, 923 kHz at ss_cold and 816 kHz at ff_hot (at least 160 kHz). Its bench drives the cell from the real bias generator and splitter at VCTRL = 1.5 V, so the gate lines follow the corner.
 
 .. image:: img/vga_cell_n_layout.png
 
@@ -212,7 +231,7 @@ function    1 kHz tone while VCTRL ramps from 1.5 V to 0.9 V, output swing at bo
 split       gate lines at both control ends and the true overdrive of each triode device
 model       command bench scripts/model_bench.py: block simulations, the gain-law model, and the chain's
             own gain at the same 61 points and its .noise, compared (row model_agreement)
-cell1       the first cell alone, extracted, loaded by the second cell's schematic, with its gate lines at
-            their tt levels; AC sweep at maximum control (signoff/vga_cell_n.toml)
+cell1       the first cell alone, extracted, loaded by the second cell's schematic, with its gate lines from
+            the real splitter; AC sweep at maximum control (signoff/vga_cell_n.toml)
 thd_levels  THD at maximum gain from 50 mVpp to 800 mVpp out (crossings configuration, make plots)
 =========== ========================================================================================

@@ -133,3 +133,98 @@ The landed first cut was run with ``signoff sim`` on the schematic netlists, out
      - serious
      - Not fixed yet. The runaway comes from the second cell's common-mode sense pairs, which are linear over only about 70 mV (doc/failures.rst). Each miss stands in signoff/pending under a crossing key.
      - ``make crossings``, outside CI
+
+Review of the gate lines in mismatch
+------------------------------------
+
+The landed design (first cell extracted) was run in mismatch with ``signoff sim`` and diagnostic decks, on the CI's fixed-seed draw of 20 samples unless a case says otherwise. Each failing case below was then worked on. Figures after the fix come from ``signoff run signoff/frictiongain.toml`` on the resized splitter, and from ``signoff sim signoff/frictiongain.toml gain thd --corner tt --samples 20 --seed 2`` and ``signoff sim signoff/frictiongain.toml gain --corner ss_hot --samples 20 --seed 2`` for the second draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The gate lines varied with a sigma of 29 mV (vg1n), 39 mV (vg2a), 33 mV (vg2b) and 9 mV (vg1p) at VCTRL = 1.5 V and tt, the same at 0.9 V and 1.2 V, and vg1n, vg2a and vg2b moved together in each sample. The first cell's R2 at its floor turned this into a maximum-gain sigma of 4.8 dB for the chain (24.2 dB to 44.5 dB).
+     - serious
+     - A device-by-device budget found the shared source in the single NMOS copy and PMOS diode that make vbpr, whose error every fold source and offset source copies and the fold doubles (doc/failures.rst, gate lines moved together in mismatch). The splitter's unit mirrors are now W=5 L=20 and W=10 L=20, the vbpr copy and diode four units each under a cascode, and the reference mirror W=16 L=10. The line sigma is now 8.9 mV to 10.5 mV over the three lines and both control ends (split bench, 20 samples at tt, outside CI), and the chain's maximum gain spans 29.9 dB to 37.1 dB (sigma 2.0 dB). The 5 mV target is not reached: the budget still gives 8 mV to 11 mV, spread over about twenty devices of 2 mV to 5 mV each.
+     - rows range_mismatch and gain_max_mismatch, the split bench's line figures in mismatch
+   * - 2
+     - Range and maximum gain were judged only on nominal devices, so a sample at 24.2 dB of maximum gain and two at 36.8 dB and 39.3 dB of range passed CI.
+     - serious
+     - Rows range_mismatch (at least 40 dB) and gain_max_mismatch (at least 26 dB), 20 samples each. Met: 43.9 dB and 29.9 dB worst on the CI's draw, 45.4 dB and 31.0 dB on the second draw.
+     - rows range_mismatch and gain_max_mismatch
+   * - 3
+     - The output offset at maximum gain had no margin: sigma 30 mV to 39 mV against the +/-100 mV row, 119 mV in a second draw.
+     - serious
+     - Not fixed. On the resized splitter's draw the offset spans -129 mV to +37 mV (sigma 36.5 mV), and the second draw gives -52 mV to +72 mV (sigma 34.2 mV). A budget of all 230 devices at VCTRL = 1.5 V puts 29 mV of the output sigma in the first cell's current sources and 18 mV in the second cell's, and none in the splitter or the bias generator. The gate lines set the gain that scales the offset but not the offset itself. With the second cell as it is, a sigma of 25 mV needs about three times the area in every current source of the drawn first cell, or an offset servo. The row stands in signoff/pending.
+     - rows offset_max_gain and offset_max_gain_ss_hot
+   * - 4
+     - Mismatch was drawn at tt only, and ss_hot is where the range is least and THD worst.
+     - moderate
+     - Twins of range_mismatch, gain_max_mismatch, offset_max_gain, thd_max_gain_mismatch and thd_level_mismatch at ss_hot. Range (40.9 dB worst) and maximum gain (30.8 dB worst) are met there. The offset (-170 mV) and THD (20 of 20 samples over 1%) stand in signoff/pending. The second draw at ss_hot gives 42.2 dB and 31.6 dB worst and an offset up to +102 mV.
+     - rows range_mismatch_ss_hot, gain_max_mismatch_ss_hot, offset_max_gain_ss_hot, thd_max_gain_mismatch_ss_hot and thd_level_mismatch_ss_hot
+   * - 5
+     - ``make plots`` stopped with ModuleNotFoundError on a clean machine, because nothing installed matplotlib.
+     - moderate
+     - Each make target now installs the Python packages it imports when they are missing (requirements-plots.txt for ``plots``, requirements-benches.txt for the targets whose benches run gainfit and the model).
+     - ``make plots`` in a fresh virtual environment
+   * - 6
+     - The first cell's own bench held the gate lines at their tt levels at every corner, so its ss_cold figure was not the cell's.
+     - minor
+     - benches/cell1.sp now drives the cell from the real bias generator and splitter at VCTRL = 1.5 V. The bandwidth is 796 kHz at tt, 923 kHz at ss_cold and 816 kHz at ff_hot.
+     - row bandwidth_cell1 (signoff/vga_cell_n.toml)
+   * - 7
+     - The fifth locked corner, sf_cold (sf, 1.62 V, -40 C), was not run.
+     - moderate
+     - It runs in CI now. thd_min_gain meets its limit there (0.95%). cm_error (34.6 mV), thd_level (107.75 mVpp, the second cell's output runs away), thd_min_gain_input_cm (1.04% at 0.95 V) and the floors r1_floor and r2b_floor miss there and stand in signoff/pending.
+     - every row at sf_cold
+
+Review of the resized splitter
+------------------------------
+
+The resized splitter was read against the specification and the plan and worked through in mismatch and at the worst corners, with the split and startup benches at all five corners and scratch decks for saturation margins and a device-by-device budget, on the resized splitter and on the design before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - Line sigma by budget is 8.0 mV to 11.4 mV at tt (vg2a 11.4 mV at VCTRL = 0.9 V), resistors left out. The vbpr copy and diode still give 4.7 mV and 4.2 mV on vg2a, each fold mirror about 3 mV, each partner sink about 3 mV, the reference mirror 2 mV to 3 mV, and the bias generator's vbn copy and vbp diode (MNS, MPP) 2 mV to 3 mV. The target of 5 mV needs about five times the gate area in every one of them, or less sensitivity.
+     - serious
+     - Not fixed. Degenerating the unit mirrors and fewer copy stages between vbnr and the lines are the next step, and change the splitter's architecture.
+     - the split bench's line figures in mismatch
+   * - S2
+     - The overdrive floors still miss, and the pending list gave stale figures: r2a_floor 0.069 V at ss_cold, r2b_floor 0.191 V at sf_cold, r1_floor 0.122 V at sf_cold.
+     - serious
+     - signoff/pending now gives each floor at its worst corner, sf_cold included. Raising the floors needs line headroom (S3) and belongs with THD at maximum gain.
+     - rows r1_floor, r2a_floor and r2b_floor
+   * - S3
+     - The line sources leave saturation while both headroom rows pass: ML2A at ss_cold and VCTRL = 0.9 V has 146 mV of source-drain voltage against 162 mV of saturation voltage, and ML1N at ss_hot and 1.5 V is 20 mV into triode. This was so before the resize (ML2A 26 mV into triode at ss_cold).
+     - moderate
+     - Not fixed. The rows hold the supply less the highest line at 120 mV, which is less than the sources' saturation voltage of 162 mV to 197 mV. Wider line sources or a row on each source's own margin come with the floors.
+     - rows line_headroom and line_headroom_min_gain (which do not show it)
+   * - S4
+     - MS2R[3:2], the vbpr copy that feeds the R1p replica, is 7 mV to 12 mV out of saturation at sf_cold at both control ends, as it was before the resize.
+     - moderate
+     - Not fixed. It lowers the R1p replica current when cold. r1p_floor is met at every corner (0.104 V at sf_cold).
+     - row r1p_floor
+   * - S5
+     - The partner-offset sources drawn at W=9.6 match their sinks at VCTRL = 1.5 V, where they sit at 0.5 V to 0.8 V of source-drain voltage, but at 0.9 V they sit at 0.15 V to 0.32 V and carry 5.4% less than their sinks at tt and 10% less at ss_cold. The partner overdrives move by at most 11 mV against the design before the resize.
+     - minor
+     - Kept. No row moves by it, and it follows the control voltage, not the corner. A cascode at MRPC's gate line on the offset sources would match the drain voltage instead.
+     - the split bench's partner figures at five corners
+   * - S6
+     - Start-up: the vbpr master now needs vbpc from the bias generator. With IBIAS held off for 300 us the splitter rests at zero current and settles within 1 mV of its operating point once IBIAS arrives. Settling is 67.4 us at ss_cold and 70.1 us at sf_cold, as before.
+     - none
+     - No fault found. MRP keeps 52 mV to 62 mV of saturation margin at ss_cold and sf_cold, MRK at least 205 mV, and the tails at least 213 mV at VCTRL = 0.9 V when cold.
+     - row startup at every corner

@@ -87,8 +87,11 @@ Model 2.5 dB below the transistors at ss_cold
     At ss, 1.62 V and -40 C the second cell's PMOS tails leave saturation (1.2 Mohm a side against R1p of 0.8 Mohm), and each tail stands across its half of R1p. The model now takes each tail's output resistance from its unit copy and puts it across R1, and the error at ss_cold is 0.12 dB. The same run showed that the triode fits had to weigh each point against the element's least conductance, because at -40 C the partner's deep weak-inversion points had steered the fit 5% off.
 
 Gate lines moved together in mismatch
-    In 20 samples at tt the gate lines varied with a sigma of 29 mV to 42 mV at every control point, and vg1n, vg2a and vg2b moved up and down together. The first cell's R2 sits at about 80 mV of overdrive at maximum gain, so the chain's maximum gain had a sigma of 4.8 dB and the range fell to 36.8 dB in one sample. A small-signal budget found the shared cause: a 1 mV source in series with each gate of ctrl_split and bias_gen, the shift of every line, and the kit's threshold sigma (3.356 mV um over the square root of the gate area for nfet_01v8, 5.856 mV um for pfet_01v8) put 17 mV to 24 mV of each line in the single NMOS copy and PMOS diode (W=2 L=8 and W=4 L=8) that make vbpr. Every fold source and partner-offset source copies vbpr, and the fold, which is two units of vbpr less the pair's current, doubles the error. The reference mirror MRD and MRC (W=2 L=2.5) came next with 4 mV to 12 mV, then the unit mirrors of each line at 2 mV to 8 mV each. Every unit mirror of the splitter is now W=5 L=20 (NMOS) or W=10 L=20 (PMOS), the vbpr copy and diode are four units each, and MRD and MRC are W=16 L=10. The same budget now gives 7.5 mV to 11.5 mV, and 20 samples give a line sigma of 5.7 mV to 9.2 mV and a maximum-gain sigma of 2.0 dB. The budget's largest remaining terms are spread over the partner sinks, the R1p replica and the bias generator's vbp copy, each about 3 mV, so the 5 mV target needs a further halving of most of them.
+    In 20 samples at tt the gate lines varied with a sigma of 29 mV to 42 mV at every control point, and vg1n, vg2a and vg2b moved up and down together. The first cell's R2 sits at about 80 mV of overdrive at maximum gain, so the chain's maximum gain had a sigma of 4.8 dB and the range fell to 36.8 dB in one sample. A small-signal budget found the shared cause: a 1 mV source in series with each gate of ctrl_split and bias_gen, the shift of every line, and the kit's threshold sigma (3.356 mV um over the square root of the gate area for nfet_01v8, 5.856 mV um for pfet_01v8) put 17 mV to 24 mV of each line in the single NMOS copy and PMOS diode (W=2 L=8 and W=4 L=8) that make vbpr. Every fold source and partner-offset source copies vbpr, and the fold, which is two units of vbpr less the pair's current, doubles the error. The reference mirror MRD and MRC (W=2 L=2.5) came next with 4 mV to 12 mV, then the unit mirrors of each line at 2 mV to 8 mV each. Every unit mirror of the splitter is now W=5 L=20 (NMOS) or W=10 L=20 (PMOS), the vbpr copy and diode are four units each, and MRD and MRC are W=16 L=10. The same budget now gives 8 mV to 11.5 mV, and 20 samples give a line sigma of 8.9 mV to 10.5 mV and a maximum-gain sigma of 2.0 dB. The budget's largest remaining terms are spread over the partner sinks, the R1p replica and the bias generator's vbp copy, each about 3 mV, so the 5 mV target needs a further halving of most of them.
 
 Long PMOS copies short of their diode
     The first resize moved every line down by 40 mV to 110 mV and cut the range at ff_hot to 38.6 dB. An L=20 PMOS copy at 0.27 V of source-drain voltage carries 3.2% less than its diode at 1.17 V (0.8% at L=8), and the fold sources sit at 0.27 V, so the fold lost twice that. The vbpr diode now sits under a cascode at vbpc, the same as the fold sources, so both see the same drain voltage. The partner-offset sources then sit 0.3 V to 0.5 V higher than the cascoded diode and carry about 3% more, so they are drawn 4% narrower (W=9.6). The steering resistor went from 480 kohm to 456 kohm to give back the swing. Every line is now within 15 mV of its level before the resize at all five corners (split bench).
 
+
+Output offset sigma above 25 mV (open)
+    With the gate lines fixed the output offset at maximum gain still has a sigma of 36.5 mV on the CI's draw at tt (-129 mV to +37 mV) and 34.2 mV on a second draw (seed 2), against a target of 25 mV that leaves the +/-100 mV row four sigma. A budget of all 230 devices of the chain at VCTRL = 1.5 V and tt, each with a 1 mV source in series with its gate and the kit's threshold sigma, gives 34.2 mV: 29.0 mV from the first cell (5.9 mV at its own output, times the second cell's gain), 18.2 mV from the second cell, and nothing from the splitter or the bias generator. In the first cell about thirty devices give 4.7 mV to 5.4 mV each (tails, folding sources, fixed and controlled sinks). In the second cell the controlled folding sinks MSA and MSB (W=2 L=8) give 6.6 mV each, the output sources MPA and MPB (W=4 L=8) 6.1 mV each and the tail units 4.6 mV each. Longer output sources and tails in the second cell were tried once before and moved THD at maximum gain (long current sources in the second cell moved THD, above), and the first cell is drawn, so neither was changed here. The row stands in signoff/pending.

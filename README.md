@@ -18,37 +18,39 @@ INP/INN  +-v-----v-----v-+     |    |    |
                                   own CMFB
 ```
 
-Each NMOS triode element is a main device and a partner device whose gate sits about 0.26 V lower (about 0.34 V lower for the second cell's R2, so that its partner is off at maximum gain), which stretches the conductance range without more overdrive. The PMOS R1p has no partner. Every gate line is centred on a replica of its device and driven by a mirrored copy of the steered current into a poly resistor, with all splitter currents referred to a poly resistor so that each line's offset is a resistor ratio. A Python model of the gain law (scripts/gainlaw.py) takes its parameters from block simulations at each corner and agrees with the transistors within 0.12 dB. The [datasheet](doc/datasheet.rst) gives the ports, the gain law, the model and the curves, and xschem/frictiongain.sym places the amplifier in a schematic of your own.
+Each NMOS triode element is a main device and a partner device whose gate sits about 0.26 V lower (about 0.34 V lower for the second cell's R2, so that its partner is off at maximum gain), which stretches the conductance range without more overdrive. The PMOS R1p has no partner. Every gate line is centred on a replica of its device and driven by a mirrored copy of the steered current into a poly resistor, with all splitter currents referred to a poly resistor so that each line's offset is a resistor ratio. A Python model of the gain law (scripts/gainlaw.py) takes its parameters from block simulations at each corner and agrees with the transistors within 0.10 dB. The [datasheet](doc/datasheet.rst) gives the ports, the gain law, the model and the curves, and xschem/frictiongain.sym places the amplifier in a schematic of your own.
 
 ## Results
 
-Figures come from `signoff run signoff/frictiongain.toml`. The first cell, vga_cell_n, is simulated from its extracted layout (capacitance only). bias_gen, ctrl_split and vga_cell_p are simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C) and ff_hot (ff, 1.98 V, 105 C), and mismatch runs 20 fixed-seed samples at tt. A figure that misses its limit is marked and stands in signoff/pending. Every figure is from transistors with the first cell extracted, except the model's row.
+Figures come from `signoff run signoff/frictiongain.toml` on this state of the project. The first cell, vga_cell_n, is simulated from its extracted layout (capacitance only). bias_gen, ctrl_split and vga_cell_p are simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_hot (ff, 1.98 V, 105 C) and sf_cold (sf, 1.62 V, -40 C). Mismatch runs 20 fixed-seed samples at tt, and at ss_hot for the rows marked so. A figure that misses its limit is marked and stands in signoff/pending. Every figure is from transistors with the first cell extracted, except the model's row.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Gain at maximum control | at least 26 dB | 34.3 dB | 31.8 dB (ff_hot) |
-| Gain range | at least 40 dB | 47.6 dB | 42.5 dB (ff_hot) |
-| Gain range, stretch | 50 dB, not binding | 47.6 dB | 42.5 dB (ff_hot), missed |
-| Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.55 dB | 1.03 dB (ss_cold) |
-| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 1.13 dB | |
-| -3 dB bandwidth at maximum gain | at least 40 kHz | 64.4 kHz | 42.3 kHz (ss_hot) |
-| THD, 400 mVpp out, maximum gain | at most 1% | 0.50% | 2.07% (ss_hot), missed |
-| The same in mismatch, 20 samples at tt | at most 1% | 11 of 20 samples over, worst 2.22%, missed | |
-| Output level at which THD is judged | 392 mVpp to 408 mVpp | 400.0 mVpp | 400.0 mVpp in every corner and sample |
-| THD, 200 mVpp in, minimum gain | at most 1% | 0.44% | 0.75% (ss_cold) |
-| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 20.5 uVrms | 33.9 uVrms (ss_hot) |
-| Output offset at maximum gain, 20 samples at tt | within +/-100 mV | -37 mV to +90 mV (sigma 30 mV) | |
-| Phase margin, first cell's common-mode loop | at least 50 deg | 84.9 deg | 78.6 deg (ss_cold) |
-| Phase margin, second cell's common-mode loop | at least 50 deg | 81.6 deg | 81.6 deg (tt) |
-| Start-up to both common modes within 20 mV of their final values | at most 1000 us | 70.3 us | 74.3 us (ss_hot) |
-| Steady output common-mode error of either cell against vcm | at most 25 mV | 7.2 mV | 14.7 mV (ss_cold) |
-| Supply power, idle | at most 60 uW | 50.0 uW | tt only |
-| Transient gain span, control ramped | at least 40 dB | 47.4 dB | 42.3 dB (ff_hot) |
-| Model against transistors, gain versus control | at most 1 dB | 0.07 dB | 0.12 dB (ss_cold) |
+| Gain at maximum control | at least 26 dB | 34.6 dB | 31.3 dB (ff_hot) |
+| The same in mismatch, 20 samples | at least 26 dB | worst sample 29.9 dB | worst sample 30.8 dB at ss_hot |
+| Gain range | at least 40 dB | 47.3 dB | 41.6 dB (ff_hot) |
+| The same in mismatch, 20 samples | at least 40 dB | worst sample 43.9 dB | worst sample 40.9 dB at ss_hot |
+| Gain range, stretch | 50 dB, not binding | 47.3 dB | 41.6 dB (ff_hot), missed |
+| Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.57 dB | 0.95 dB (ff_hot) |
+| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 0.63 dB | |
+| -3 dB bandwidth at maximum gain | at least 40 kHz | 62.9 kHz | 40.2 kHz (ss_hot) |
+| THD, 400 mVpp out, maximum gain | at most 1% | 0.51% | 2.11% (ss_hot), missed |
+| The same in mismatch, 20 samples | at most 1% | 14 of 20 over, worst 6.45%, missed | 20 of 20 over at ss_hot, worst 4.42%, missed |
+| Output level at which THD is judged | 392 mVpp to 408 mVpp | 400.0 mVpp | 107.75 mVpp (sf_cold), and 362.7 mVpp in one sample at tt, missed |
+| THD, 200 mVpp in, minimum gain | at most 1% | 0.44% | 0.95% (sf_cold) |
+| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 20.8 uVrms | 34.0 uVrms (ss_hot) |
+| Output offset at maximum gain, 20 samples | within +/-100 mV | -129 mV to +37 mV (sigma 36.5 mV), missed | -170 mV to +52 mV at ss_hot, missed |
+| Phase margin, first cell's common-mode loop | at least 50 deg | 77.6 deg | 73.8 deg (ss_cold) |
+| Phase margin, second cell's common-mode loop | at least 50 deg | 82.1 deg | 82.0 deg (ss_cold) |
+| Start-up to both common modes within 20 mV of their final values | at most 1000 us | 70.2 us | 74.2 us (ss_hot) |
+| Steady output common-mode error of either cell against vcm | at most 25 mV | 7.2 mV | 34.6 mV (sf_cold), missed |
+| Supply power, idle | at most 60 uW | 52.2 uW | tt only |
+| Transient gain span, control ramped | at least 40 dB | 47.0 dB | 41.4 dB (ff_hot) |
+| Model against transistors, gain versus control | at most 1 dB | 0.06 dB | 0.10 dB (ss_cold) |
 
-The mismatch samples are a new set since bias_gen, ctrl_split and vga_cell_p were redrawn, because their devices were renamed. With the earlier set one sample of 20 reached +128 mV of output offset, so that row is met on this set but remains marginal (sigma 30 mV to 39 mV). The datasheet gives both sets.
+The gate lines are the splitter's outputs and set every triode device's overdrive. In 20 fixed-seed samples at tt their sigma is 8.9 mV to 10.5 mV over vg1n, vg2a and vg2b at both ends of the control range (split bench, run outside CI with `signoff sim signoff/frictiongain.toml split --corner tt --samples 20`), against 29 mV to 42 mV before the splitter's mirrors were resized. A second draw of 20 samples at tt outside CI (`signoff sim signoff/frictiongain.toml gain thd --corner tt --samples 20 --seed 2`) gives a maximum gain of 31.0 dB to 38.0 dB, a range of 45.4 dB to 49.5 dB, an output offset of -52 mV to +72 mV (sigma 34.2 mV) and THD over 1% in 8 of 20 samples (worst 2.46%). The same draw at ss_hot gives 31.6 dB to 38.3 dB, 42.2 dB to 46.2 dB and -79 mV to +102 mV. The offset comes from the two cells' current sources (doc/failures.rst) and stands in signoff/pending on both draws.
 
-The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 193.1 um by 118.6 um (22,903 um2). `signoff run signoff/vga_cell_n.toml` ends in `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's decks, an LVS match of its 74 devices, and the first cell's own bandwidth at maximum gain, loaded by the second cell, of 807 kHz at tt and 640 kHz at ss_cold (at least 160 kHz) from its extracted netlist.
+The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 193.1 um by 118.6 um (22,903 um2). `signoff run signoff/vga_cell_n.toml` ends in `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's decks, an LVS match of its 74 devices, and the first cell's own bandwidth at maximum gain, loaded by the second cell and driven by the real bias generator and splitter, of 796 kHz at tt, 923 kHz at ss_cold and 816 kHz at ff_hot (at least 160 kHz) from its extracted netlist.
 
 ![First gain cell layout](doc/img/vga_cell_n_layout.png)
 
