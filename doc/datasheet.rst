@@ -70,7 +70,7 @@ Each triode device conducts
 
 at zero drain-source voltage, which is Vgs - Vt in strong inversion and falls as exp((Vgs - Vt)/(n UT)) in weak inversion. An element's conductance is its main device plus its partner, each at its own gate line. When VCTRL rises, vg1n rises and vg1p falls, which lowers both R1, while vg2a and vg2b fall, which raises both R2, so the gain in dB follows the pseudo-exponential law of the cited wideband cell.
 
-Each NMOS element has a partner device of the same size. Its gate line sits about 0.26 V below the main line for both elements of the first cell and about 0.34 V below it for the second cell's R2 (split bench at tt, 0.255 V to 0.342 V over the control range). The partner conducts only near the low-resistance end of its element's range, so it stretches the conductance ratio that the overdrive limits allow. The second cell's partner is held further below because closer in it still conducted in weak inversion at maximum gain, where its exponential conductance distorted the 400 mVpp output. The PMOS R1p has no partner.
+Each NMOS element has a partner device of the same size. Its gate line sits about 0.26 V below the main line for both elements of the first cell and about 0.34 V below it for the second cell's R2 (split bench at tt, 0.251 V to 0.339 V over the control range). The partner conducts only near the low-resistance end of its element's range, so it stretches the conductance ratio that the overdrive limits allow. The second cell's partner is held further below because closer in it still conducted in weak inversion at maximum gain, where its exponential conductance distorted the 400 mVpp output. The PMOS R1p has no partner.
 
 .. image:: img/gain_law.png
 
@@ -107,7 +107,7 @@ Input noise, 10 Hz to 20 kHz (uVrms)         model   20.89   16.82    34.10   27
 
 At tt the model's noise budget at maximum gain is, in uVrms: first cell tails 12.3, first cell outputs (folding sources and sinks) 12.0, first cell R1 7.3, first cell pair 6.6, first cell R2 2.2, second cell 6.4 in all, source resistance 0.8.
 
-At a 1 mV control step the model's deviation from the dB-linear fit stays within 1.29 dB at every corner and crossing, and within 1.49 dB in each of 200 mismatch samples at tt. doc/model_records.rst lists both.
+At a 1 mV control step the model's deviation from the dB-linear fit stays within 1.02 dB at every corner and crossing, and within 0.82 dB in each of 200 mismatch samples at tt. doc/model_records.rst lists both.
 
 Results
 -------
@@ -185,7 +185,7 @@ THD at maximum gain against the differential output level, at tt and ss_hot. Thi
 
 .. image:: img/thd_levels.png
 
-At 400 mVpp the sweep gives 0.50% at tt and 2.07% at ss_hot, as the THD bench does. Above 400 mVpp the tt curve is not monotonic (1.76% at 700 mVpp, 0.44% at 800 mVpp). Nine levels do not resolve it, so read the curve at its points only.
+At 400 mVpp the sweep gives 0.51% at tt and 2.11% at ss_hot, as the THD bench does. Above 400 mVpp the tt curve is not monotonic (1.77% at 700 mVpp, 0.44% at 800 mVpp). Nine levels do not resolve it, so read the curve at its points only.
 
 Blocks
 ------

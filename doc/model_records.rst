@@ -20,43 +20,43 @@ Linearity at every corner and crossing
      - Linearity (dB)
      - Result
    * - tt
-     - 0.619
+     - 0.644
      - met
    * - ss_cold
-     - 1.156
-     - met
-   * - ss_hot
      - 0.888
      - met
+   * - ss_hot
+     - 0.841
+     - met
    * - ff_hot
-     - 0.939
+     - 1.005
      - met
    * - ss_hv_cold
-     - 0.561
+     - 0.500
      - met
    * - ff_lv_cold
-     - 0.754
+     - 0.675
      - met
    * - ff_lv_hot
      - 0.862
      - met
    * - sf_cold
-     - 0.709
+     - 0.670
      - met
    * - sf_hot
-     - 0.752
+     - 0.744
      - met
    * - fs_cold
-     - 1.284
+     - 0.912
      - met
    * - fs_hot
-     - 0.990
+     - 0.926
      - met
    * - ss_rclow_cold
-     - 1.032
+     - 1.023
      - met
    * - ff_rchigh_hot
-     - 0.743
+     - 0.781
      - met
 
 Linearity in mismatch at tt
@@ -66,5 +66,5 @@ In mismatch, the gate lines and bias nodes come from the sample's own chain, but
 copies of the triode devices and of the source units take draws of their own, so
 each sample's laws are statistically like the chain's devices, not the same devices.
 
-200 fixed-seed samples: mean 0.702 dB, sigma 0.215 dB, from 0.197 dB to 1.491 dB (sample 181).
+200 fixed-seed samples: mean 0.645 dB, sigma 0.062 dB, from 0.445 dB to 0.820 dB (sample 119).
 Every sample meets the limit.
