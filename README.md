@@ -60,7 +60,7 @@ The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 193.1 um by 1
 
     SIGNOFF FAIL frictiongain (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-The failed items are the rows that stand in signoff/pending (THD at maximum gain at ss_hot, in mismatch and at the input common-mode ends, and the overdrive floors r1_floor, r2a_floor and r2b_floor). THD at maximum gain has five recorded attempts in doc/failures.rst, but a row is taken as out of reach only through the locked limits, which the project does not change, so every one of these rows still stands against a release. `signoff run signoff/vga_cell_n.toml --release` ended with `SIGNOFF PASS vga_cell_n: 6 passed; not applicable: lef, rebuilt, goals`.
+The failed items are the rows that stand in signoff/pending: THD at maximum gain at ss_hot, in mismatch and at the input common-mode ends, the output offset in mismatch at tt and ss_hot, the output level and common-mode error at sf_cold, THD at minimum gain at sf_cold with 0.95 V input common mode, and the overdrive floors r1_floor, r2a_floor and r2b_floor. THD at maximum gain has five recorded attempts in doc/failures.rst, but a row is taken as out of reach only through the locked limits, which the project does not change, so every one of these rows still stands against a release. `signoff run signoff/vga_cell_n.toml --release` ended with `SIGNOFF PASS vga_cell_n: 6 passed; not applicable: lef, rebuilt, goals`.
 
 ## Using it
 
