@@ -10,7 +10,7 @@ T {MRS[4:1] reference copy source, 2 uA
 MRF follower on vcm, weak inversion
 MRD diode at about 25 times the density of MRF, so RREF sees vcm less a PTAT step
 and the line offsets grow when cold, to offset the replicas' own PTAT overdrive
-MRD, MRC W=16 L=10, 160 um2 each, so their mismatch moves every line by under 1 mV
+MRD, MRC W=16 L=10, 160 um2 each, so their mismatch moves a line by up to 3 mV, not up to 12 mV
 RREF1 to RREF3 560 kohm, 0.42 uA from vcm
 MRC copy of the reference current into MRN
 MRN and MRP local lines vbnr and vbpr, scale as 1/R, so every line offset is a resistor ratio
@@ -612,8 +612,8 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 300 0 0 {name=l101 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1190 300 0 1 {name=l102 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1060 300 0 0 {name=l138 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1190 300 0 1 {name=l139 sig_type=std_logic lab=vbpc}
 C {devices/lab_wire.sym} 1210 360 0 0 {name=l15 sig_type=std_logic lab=vbpr}
 C {devices/lab_pin.sym} 1430 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1430 520 0 0 {name=l17 sig_type=std_logic lab=VSS}
