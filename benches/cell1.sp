@@ -24,7 +24,7 @@ rinn inn_s inn 1k
 
 * First cell with its common-mode loop closed, loaded by the second cell
 xdut vdd 0 inp inn o1p o1n vg1n vg1nx vg2a vg2ax vcm vbn vbp cm1 cm1 r1cm vga_cell_n
-xload vdd 0 o1p o1n outp outn vg1p vg2b vg2bx vcm vbn vbnc vbp vbpc cm2 cm2 vga_cell_p
+xload vdd 0 o1p o1n outp outn vg1p vg2b vg2bx vcm vbp vbpc cm2 cm2 vga_cell_p
 cload_p outp 0 2p
 cload_n outn 0 2p
 

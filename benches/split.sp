@@ -35,7 +35,7 @@ eg_r2bx g_r2bx 0 vol='v(xdut.xcore.vg2bx) + dvg'
 eg_r1p g_r1p 0 vol='v(xdut.xcore.vg1p) - dvg'
 es_r1 s_r1 0 xdut.xcore.r1cm 0 1
 es_r2a s_r2a 0 xdut.xcore.xcell1.r2m 0 1
-es_r2b s_r2b 0 xdut.xcore.xcell2.r2m1 0 1
+es_r2b s_r2b 0 xdut.xcore.xcell2.r2m[12] 0 1
 es_r1p s_r1p 0 xdut.xcore.xcell2.r1m 0 1
 es_vcm b_vcm 0 xdut.xcore.vcm 0 1
 xt_r1 g_r1 s_r1 0 sense ntest w=1 l=10

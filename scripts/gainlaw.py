@@ -106,11 +106,14 @@ def fit_law(vgs, conductance, temp_c, floor=0.0):
     return best[1]
 
 
-def element_conductance(law, vgs_main, vgs_partner=None):
-    """One triode element: its main device and, where it has one, its partner in parallel."""
+def element_conductance(law, vgs_main, vgs_partner=None, partner_width=1.0):
+    """One triode element: its main device and, where it has one, its partner in parallel.
+
+    partner_width is the partner's width over the main device's, at the same length.
+    """
     conductance = law.conductance(vgs_main)
     if vgs_partner is not None:
-        conductance = conductance + law.conductance(vgs_partner)
+        conductance = conductance + partner_width * law.conductance(vgs_partner)
     return conductance
 
 
@@ -122,10 +125,11 @@ class CellShape:
 
     R1 is r1_series devices in series between the pair's sources, and the R2 element is
     r2_series devices in series between the outputs; each device is a main and a partner
-    in parallel where the cell has partners.
+    in parallel where the cell has partners, the partner r2_partner_width times as wide.
     """
     r1_series: int
     r2_series: int
+    r2_partner_width: float = 1.0
 
 
 def degeneration(shape, g1, tail=np.inf):
@@ -272,7 +276,7 @@ def band():
 # The chain
 
 CELL_N = CellShape(r1_series=2, r2_series=2)
-CELL_P = CellShape(r1_series=2, r2_series=3)
+CELL_P = CellShape(r1_series=2, r2_series=24, r2_partner_width=4.0)
 
 
 @dataclass
@@ -314,7 +318,7 @@ def cells(laws, blocks):
                               lines["vg2ax"] - sources["r2a"])
     g1p = element_conductance(laws.r1p, sources["r1p"] - lines["vg1p"])
     g2b = element_conductance(laws.r2b, lines["vg2b"] - sources["r2b"],
-                              lines["vg2bx"] - sources["r2b"])
+                              lines["vg2bx"] - sources["r2b"], CELL_P.r2_partner_width)
     first = (degeneration(CELL_N, g1, blocks.tail1), load_half(CELL_N, g2a), blocks.gm1,
              blocks.body1, blocks.output1)
     second = (degeneration(CELL_P, g1p, blocks.tail2), load_half(CELL_P, g2b), blocks.gm2,

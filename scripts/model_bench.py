@@ -59,10 +59,10 @@ PROBES = {
     "vg2ax": f"{CORE}.vg2ax", "vg2b": f"{CORE}.vg2b", "vg2bx": f"{CORE}.vg2bx",
     "vg1p": f"{CORE}.vg1p",
     "s_r1": f"{CORE}.r1cm", "s_r2a": f"{CORE}.xcell1.r2m", "s_r1p": f"{CORE}.xcell2.r1m",
-    "s_r2b": f"{CORE}.xcell2.r2m1", "vcm": f"{CORE}.vcm",
+    "s_r2b": "outp", "vcm": f"{CORE}.vcm",
     "vbn": f"{CORE}.vbn", "vbp": f"{CORE}.vbp", "vbpf": f"{CORE}.xcell1.vbpf",
     "cm1": "xdut.cm1", "cm2": "xdut.cm2",
-    "vbpc1": f"{CORE}.xcell1.vbpc1", "vbnc": f"{CORE}.vbnc", "vbpc": f"{CORE}.vbpc",
+    "vbpc1": f"{CORE}.xcell1.vbpc1", "vcas": f"{CORE}.xcell2.vcas", "vbpc": f"{CORE}.vbpc",
     "n_sa": f"{CORE}.xcell1.sa", "n_fa": f"{CORE}.xcell1.fa", "n_outn": f"{CORE}.o1n",
     "p_in": f"{CORE}.o1p", "p_sa": f"{CORE}.xcell2.sa", "p_fa": f"{CORE}.xcell2.fa",
     "p_pa": f"{CORE}.xcell2.pa", "p_outn": "outn",
@@ -101,8 +101,8 @@ def stack(name, drain, gate, source, body, kind, width, length, count):
 ELEMENTS = {
     "r1": ("n", 1.0, 10.0, "0"),
     "r2a": ("n", 0.84, 12.0, "vcm"),
-    "r1p": ("p", 1.0, 3.5, "source"),
-    "r2b": ("n", 0.42, 17.0, "vcm"),
+    "r1p": ("p", 1.25, 3.5, "source"),
+    "r2b": ("n", 0.84, 3.3, "vcm"),
 }
 
 # Units of one side at maximum gain: cell, group, kind, width, length, devices in series,
@@ -118,10 +118,9 @@ UNITS = [
     ("1", "cascode", "p", 4.0, 1.0, 1, 1, "n_outn", "vbpc1", "n_fa", "vdd"),
     ("2", "pair", "p", 40.0, 1.0, 1, 1, "p_fa", "p_in", "p_sa", "p_sa"),
     ("2", "tail", "p", 4.0, 8.0, 1, 2, "p_sa", "vbp", "vdd", "vdd"),
-    ("2", "fold", "n", 3.6, 16.0, 1, 2, "p_fa", "vbn", "0", "0"),
-    ("2", "fold", "n", 2.0, 8.0, 1, 1, "p_fa", "cm2", "0", "0"),
+    ("2", "fold", "n", 8.0, 8.0, 1, 3, "p_fa", "cm2", "0", "0"),
     ("2", "load", "p", 4.0, 8.0, 1, 1, "p_pa", "vbp", "vdd", "vdd"),
-    ("2", "cascode", "n", 2.0, 2.0, 1, 1, "p_outn", "vbnc", "p_fa", "0"),
+    ("2", "cascode", "n", 8.0, 2.0, 1, 1, "p_outn", "vcas", "p_fa", "0"),
     ("2", "load_cascode", "p", 4.0, 1.0, 1, 1, "p_outn", "vbpc", "p_pa", "vdd"),
 ]
 NOISY = ("pair", "tail", "fold", "out", "load")

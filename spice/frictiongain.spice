@@ -10,7 +10,7 @@ xsplit VDD VSS VCTRL VREF r1cm vcm vbn vbp vbpc vg1n vg1nx vg2a vg2ax vg2b vg2bx
 + ctrl_split
 xcell1 VDD VSS INP INN o1p o1n vg1n vg1nx vg2a vg2ax vcm vbn vbp cm1_out cm1_ctl
 + r1cm vga_cell_n
-xcell2 VDD VSS o1p o1n OUTP OUTN vg1p vg2b vg2bx vcm vbn vbnc vbp vbpc cm2_out cm2_ctl
+xcell2 VDD VSS o1p o1n OUTP OUTN vg1p vg2b vg2bx vcm vbp vbpc cm2_out cm2_ctl
 + vga_cell_p
 
 * Estimated wire loads between blocks

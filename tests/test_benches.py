@@ -112,6 +112,25 @@ def test_thd_counts_even_harmonics(tmp_path):
     assert figures["min_gain_pct"] == pytest.approx(expected, rel=0.02)
 
 
+
+def test_thd_at_mid_control(tmp_path):
+    # 16 dB at VCTRL = 1.2 V, where the stand-in takes cubic_low, sized for about 2%
+    cubic_low = -500.0
+    result, figures = run_bench(tmp_path, "thd", "stub_law.spice",
+                                {"gain_at_min": -8, "slope": 80, "cubic_low": cubic_low})
+    assert result.returncode == 0
+
+    mid = 10 ** (16 / 20)
+    drive = 0.2 / mid
+    for _ in range(50):
+        swing = 2 * abs(mid * drive + cubic_low * drive**3)
+        drive = drive * 0.4 / swing
+    assert figures["mid_gain_out_mvpp"] == pytest.approx(400, rel=0.002)
+    assert figures["mid_gain_pct"] == pytest.approx(cubic_thd(mid, cubic_low, drive), rel=0.02)
+    assert 1 < figures["mid_gain_pct"] < 4
+    assert figures["max_gain_pct"] < 0.01
+
+
 # noise: a resistor of known noise behind a noiseless gain, plus the 1 kohm sources
 def test_noise_of_a_known_resistor(tmp_path):
     gain, rnoise = 10.0, 1e7

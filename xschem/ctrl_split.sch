@@ -72,7 +72,8 @@ ML2BO[1:0] one unit feeds the partner offset, which MO2B sinks,
 the other sets the centre offset for the narrower swing, both W=9.6 as ML1NO
 ML2BC complement, holds the replica current
 R2B1, R2B2 vg2b swing
-R2BX1 to R2BX3 partner offset, 0.4 V, off at maximum gain
+R2BX1 to R2BX3 partner offset, 0.53 V at tt, so the
+4x wider partner stays off at maximum gain
 MRR2B R2 replica diode, isolated p-well at yc
 Cw_vg2b wire load estimate} 3560 2180 0 0 0.25 0.25 {}
 N 320 0 1130 0 {}
@@ -1610,21 +1611,21 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 4140 1510 2 0 {name=R2BX1
 W=0.35
-L=266.67
+L=426
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4180 1510 0 1 {name=l133 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4140 1600 2 0 {name=R2BX2
 W=0.35
-L=266.67
+L=426
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4180 1600 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4140 1690 2 0 {name=R2BX3
 W=0.35
-L=266.67
+L=426
 model=res_high_po
 spiceprefix=X
 mult=1}

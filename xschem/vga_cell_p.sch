@@ -10,30 +10,35 @@ unit size kept, long tails moved THD} -1040 -1125 0 0 0.25 0.25 {}
 T {input pair 40/1 at 1.01 uA a side
 weak inversion, gm 17.7 uS at tt
 wells on their sources for headroom} -1130 -700 0 0 0.25 0.25 {}
-T {R1p, halves 1/3.5 from sa to r1m to sb on vg1p
+T {R1p, halves 1.25/3.5 from sa to r1m to sb on vg1p
 n-wells at the midpoint r1m
-355 kohm (6.3/gm) at maximum gain at tt
-786 kohm at minimum} -200 -925 0 0 0.25 0.25 {}
+wide, so that R2 is short enough for the
+bandwidth at the same gain} -200 -925 0 0 0.25 0.25 {}
 T {output sources, one 4/8 unit at 0.50 uA
 unit size kept, long sources moved THD
 cascodes 4/1 at vbpc leave the source 0.22 V} -620 -800 0 0 0.25 0.25 {}
-T {R2, three 0.42/17 in series from OUTP to OUTN on vg2b
-body at vcm, an isolated p-well with no tap
-2.4 Mohm at maximum gain, 1.15 Mohm at minimum, at tt} -250 -775 0 0 0.25 0.25 {}
-T {R2 partner on vg2bx, 0.34 V below vg2b at tt
-2% of the main conductance at maximum gain, 29% at minimum} -250 -245 0 0 0.25 0.25 {}
-T {common-mode loop, tails 4/8 at 0.51 uA from vbp
-sense pairs 8/1, bodies at their tails, compare
-each output with vcm in weak inversion, so they
-sense linearly over only about 70 mV
-MCD 2/8 on cm_out, a copy of MSA and MSB
-MCX 2/8 on cmx balances the pair drains
-81.6 deg of phase margin at tt} 130 150 0 0 0.25 0.25 {}
-T {fold cascodes 2/2 at vbnc, 0.50 uA
-hold the fold near 0.20 V for output swing} -620 460 0 0 0.25 0.25 {}
-T {folding sinks, fixed MFA and MFB two 3.6/16 from vbn at 0.50 uA each,
-long for offset, controlled MSA and MSB 2/8 from cm_ctl at 0.52 uA,
-a third of the 1.51 uA fold, trimmed by the loop} -1120 700 0 0 0.25 0.25 {}
+T {R2, 24 devices 0.84/3.3 in series from OUTP to OUTN on vg2b
+(MR2A, MR2B[21:0], MR2C), body at vcm, an isolated p-well
+many short devices keep each one's share of the swing small:
+the element alone gives 0.42% third harmonic at ss_hot
+and 400 mVpp, against 1.04% for three 0.42/17} -250 -775 0 0 0.25 0.25 {}
+T {R2 partner, the same chain at 3.36/3.3 on vg2bx
+0.53 V below vg2b at tt, so it is off at maximum gain
+and, four times wider, still stretches the range at minimum} -250 -245 0 0 0.25 0.25 {}
+T {common-mode loop, split tails 4/16 at 0.25 uA from vbp
+RDA, RDB 2.4 Mohm between each pair's tails keep the pairs
+linear over the swing and the offset and set the crossover
+near 130 kHz, 72 deg of phase margin at tt
+sense pairs 32/1, bodies at their sources, wide so that
+their tails keep 0.18 V at sf_cold
+MCD 8/8 is one sink unit, held by MCDC 8/2 at vcas at the
+sinks' own drain voltage, so the sinks carry three times its
+current exactly; MCX 2/8 on cmx balances the pair drains} 130 150 0 0 0.25 0.25 {}
+T {fold cascodes 8/2 at vcas, 0.50 uA in weak inversion
+hold the fold at 0.13 V to 0.16 V over the corners} -620 460 0 0 0.25 0.25 {}
+T {folding sinks MSA[2:0], MSB[2:0], three 8/8 units a side at 0.50 uA,
+all on cm_ctl, so the loop sets the whole fold and no NMOS-to-PMOS
+ratio enters the output common mode} -1120 700 0 0 0.25 0.25 {}
 T {wire loads Cw estimated,
 the cell is not laid out
 each output also drives 2 pF} -1120 -380 0 0 0.25 0.25 {}
@@ -46,8 +51,6 @@ N 0 -1010 0 -960 {}
 N -250 -920 -250 -890 {}
 N 250 -920 250 -890 {}
 N -740 -580 -330 -580 {}
-N -270 -580 -30 -580 {}
-N 30 -580 270 -580 {}
 N 330 -580 740 -580 {}
 N -300 -580 -300 -690 {}
 N -300 -540 -300 -520 {}
@@ -58,8 +61,6 @@ N 300 -540 300 -520 {}
 N -360 -690 300 -690 {}
 N -360 -520 300 -520 {}
 N -740 -380 -330 -380 {}
-N -270 -380 -30 -380 {}
-N 30 -380 270 -380 {}
 N 330 -380 740 -380 {}
 N -300 -420 -300 -440 {}
 N -300 -380 -300 -270 {}
@@ -69,11 +70,8 @@ N 300 -420 300 -440 {}
 N 300 -380 300 -270 {}
 N -360 -440 300 -440 {}
 N -360 -270 300 -270 {}
-N 0 70 0 180 {}
 N -200 120 0 120 {}
 N 0 120 200 120 {}
-N 0 160 40 160 {}
-N 40 160 40 210 {}
 N -70 210 0 210 {}
 N 0 240 0 260 {}
 N -480 340 480 340 {}
@@ -110,21 +108,8 @@ N -740 510 -740 570 {}
 N -800 600 -780 600 {}
 N -740 600 -670 600 {}
 N -740 630 -740 650 {}
-N -990 570 -990 540 {}
-N -1050 600 -1030 600 {}
-N -990 600 -920 600 {}
-N -990 630 -990 650 {}
-N -340 -150 -340 -120 {}
-N -400 -90 -380 -90 {}
-N -340 -90 -270 -90 {}
-N -340 -60 -340 -20 {}
-N -480 -20 -200 -20 {}
-N -480 -20 -480 20 {}
-N -200 -20 -200 20 {}
 N -740 50 -520 50 {}
 N -160 50 -140 50 {}
-N -480 50 -200 50 {}
-N -340 -20 -340 50 {}
 N -480 80 -480 340 {}
 N -200 80 -200 120 {}
 N 1160 -1140 1160 -1090 {}
@@ -155,21 +140,8 @@ N 740 510 740 570 {}
 N 800 600 780 600 {}
 N 740 600 670 600 {}
 N 740 630 740 650 {}
-N 990 570 990 540 {}
-N 1050 600 1030 600 {}
-N 990 600 920 600 {}
-N 990 630 990 650 {}
-N 340 -150 340 -120 {}
-N 400 -90 380 -90 {}
-N 340 -90 270 -90 {}
-N 340 -60 340 -20 {}
-N 480 -20 200 -20 {}
-N 480 -20 480 20 {}
-N 200 -20 200 20 {}
 N 740 50 520 50 {}
 N 160 50 140 50 {}
-N 480 50 200 50 {}
-N 340 -20 340 50 {}
 N 480 80 480 340 {}
 N 200 80 200 120 {}
 C {devices/iopin.sym} -1700 -1100 0 0 {name=p1 lab=VDD sim_pinnumber=1}
@@ -182,22 +154,20 @@ C {devices/ipin.sym} -1700 -1020 0 0 {name=p7 lab=vg1p sim_pinnumber=7}
 C {devices/ipin.sym} -1700 -980 0 0 {name=p8 lab=vg2b sim_pinnumber=8}
 C {devices/ipin.sym} -1700 -940 0 0 {name=p9 lab=vg2bx sim_pinnumber=9}
 C {devices/ipin.sym} -1700 -900 0 0 {name=p10 lab=vcm sim_pinnumber=10}
-C {devices/ipin.sym} -1700 -860 0 0 {name=p11 lab=vbn sim_pinnumber=11}
-C {devices/ipin.sym} -1700 -820 0 0 {name=p12 lab=vbnc sim_pinnumber=12}
-C {devices/ipin.sym} -1700 -780 0 0 {name=p13 lab=vbp sim_pinnumber=13}
-C {devices/ipin.sym} -1700 -740 0 0 {name=p14 lab=vbpc sim_pinnumber=14}
-C {devices/opin.sym} 0 70 3 0 {name=p15 lab=cm_out sim_pinnumber=15}
-C {devices/ipin.sym} -1700 -700 0 0 {name=p16 lab=cm_ctl sim_pinnumber=16}
+C {devices/ipin.sym} -1700 -780 0 0 {name=p13 lab=vbp sim_pinnumber=11}
+C {devices/ipin.sym} -1700 -740 0 0 {name=p14 lab=vbpc sim_pinnumber=12}
+C {devices/opin.sym} 0 70 3 0 {name=p15 lab=cm_out sim_pinnumber=13}
+C {devices/ipin.sym} -1700 -700 0 0 {name=p16 lab=cm_ctl sim_pinnumber=14}
 C {devices/lab_pin.sym} -1160 -1140 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -250 -940 1 1 {name=MR1A
-W=1
+W=1.25
 L=3.5
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.3625
+pd=3.08
+as=0.3625
+ps=3.08
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -206,14 +176,14 @@ sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -940 1 1 {name=MR1B
-W=1
+W=1.25
 L=3.5
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.3625
+pd=3.08
+as=0.3625
+ps=3.08
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -225,14 +195,14 @@ C {devices/lab_wire.sym} 80 -1010 0 0 {name=l2 sig_type=std_logic lab=r1m}
 C {devices/lab_pin.sym} -250 -890 0 0 {name=l3 sig_type=std_logic lab=vg1p}
 C {devices/lab_pin.sym} 250 -890 0 1 {name=l4 sig_type=std_logic lab=vg1p}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -560 1 1 {name=MR2C
-W=0.42
-L=17
+W=0.84
+L=3.3
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -240,15 +210,15 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -560 1 1 {name=MR2B
-W=0.42
-L=17
+C {sky130_fd_pr/nfet_01v8.sym} 0 -560 1 1 {name=MR2B[21:0]
+W=0.84
+L=3.3
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -257,14 +227,14 @@ sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -560 1 1 {name=MR2A
-W=0.42
-L=17
+W=0.84
+L=3.3
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -272,19 +242,19 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_wire.sym} -180 -580 0 0 {name=l5 sig_type=std_logic lab=r2m2}
-C {devices/lab_wire.sym} 120 -580 0 0 {name=l6 sig_type=std_logic lab=r2m1}
+C {devices/lab_pin.sym} -270 -580 0 1 {name=l5 sig_type=std_logic lab=r2m[23]}
+C {devices/lab_pin.sym} 270 -580 0 0 {name=l6 sig_type=std_logic lab=r2m[1]}
 C {devices/lab_pin.sym} -360 -690 0 0 {name=l7 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -360 -520 0 0 {name=l8 sig_type=std_logic lab=vg2b}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -400 1 0 {name=MR2CX
-W=0.42
-L=17
+W=3.36
+L=3.3
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.9744
+pd=7.3
+as=0.9744
+ps=7.3
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -292,15 +262,15 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 1 0 {name=MR2BX
-W=0.42
-L=17
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 1 0 {name=MR2BX[21:0]
+W=3.36
+L=3.3
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.9744
+pd=7.3
+as=0.9744
+ps=7.3
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -309,14 +279,14 @@ sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -400 1 0 {name=MR2AX
-W=0.42
-L=17
+W=3.36
+L=3.3
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.9744
+pd=7.3
+as=0.9744
+ps=7.3
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -324,19 +294,19 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_wire.sym} -180 -380 0 0 {name=l9 sig_type=std_logic lab=r2x2}
-C {devices/lab_wire.sym} 120 -380 0 0 {name=l10 sig_type=std_logic lab=r2x1}
+C {devices/lab_pin.sym} -270 -380 0 1 {name=l9 sig_type=std_logic lab=r2x[23]}
+C {devices/lab_pin.sym} 270 -380 0 0 {name=l10 sig_type=std_logic lab=r2x[1]}
 C {devices/lab_pin.sym} -360 -440 0 0 {name=l11 sig_type=std_logic lab=vg2bx}
 C {devices/lab_pin.sym} -360 -270 0 0 {name=l12 sig_type=std_logic lab=vcm}
 C {sky130_fd_pr/nfet_01v8.sym} 20 210 0 1 {name=MCD
-W=2
+W=8
 L=8
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -448,90 +418,51 @@ m=1
 value=30f}
 C {devices/lab_pin.sym} -880 -420 3 0 {name=l29 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -760 480 0 0 {name=MCA
-W=2
-L=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} -800 480 0 0 {name=l30 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} -670 480 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -760 600 0 0 {name=MFA[1:0]
-W=3.6
-L=16
-nf=1
-mult=1
-ad=1.044
-pd=7.78
-as=1.044
-ps=7.78
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} -800 600 0 0 {name=l32 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} -670 600 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -740 650 3 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -1010 600 0 0 {name=MSA
-W=2
-L=8
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} -1050 600 0 0 {name=l35 sig_type=std_logic lab=cm_ctl}
-C {devices/lab_pin.sym} -920 600 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -990 650 3 0 {name=l37 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -360 -90 0 0 {name=MCTB
-W=4
-L=8
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} -340 -150 1 0 {name=l38 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -400 -90 0 0 {name=l39 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} -270 -90 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {devices/lab_wire.sym} -420 -20 0 0 {name=l41 sig_type=std_logic lab=ctb}
-C {sky130_fd_pr/pfet_01v8.sym} -500 50 0 0 {name=MCB1
 W=8
-L=1
+L=2
 nf=1
 mult=1
 ad=2.32
 pd=16.58
 as=2.32
 ps=16.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -800 480 0 0 {name=l30 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} -670 480 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -760 600 0 0 {name=MSA[2:0]
+W=8
+L=8
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -800 600 0 0 {name=l32 sig_type=std_logic lab=cm_ctl}
+C {devices/lab_pin.sym} -670 600 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -740 650 3 0 {name=l34 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -500 50 0 0 {name=MCB1
+W=32
+L=1
+nf=1
+mult=1
+ad=9.28
+pd=64.58
+as=9.28
+ps=64.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -540,14 +471,14 @@ sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -180 50 0 1 {name=MCB2
-W=8
+W=32
 L=1
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
+ad=9.28
+pd=64.58
+as=9.28
+ps=64.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -639,14 +570,14 @@ m=1
 value=30f}
 C {devices/lab_pin.sym} 880 -420 3 0 {name=l54 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 760 480 0 1 {name=MCB
-W=2
+W=8
 L=2
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -654,36 +585,17 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 800 480 0 1 {name=l55 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 800 480 0 1 {name=l55 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 670 480 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 760 600 0 1 {name=MFB[1:0]
-W=3.6
-L=16
-nf=1
-mult=1
-ad=1.044
-pd=7.78
-as=1.044
-ps=7.78
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 800 600 0 1 {name=l57 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 670 600 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 650 3 0 {name=l59 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1010 600 0 1 {name=MSB
-W=2
+C {sky130_fd_pr/nfet_01v8.sym} 760 600 0 1 {name=MSB[2:0]
+W=8
 L=8
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -691,10 +603,72 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1050 600 0 1 {name=l60 sig_type=std_logic lab=cm_ctl}
-C {devices/lab_pin.sym} 920 600 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 990 650 3 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -90 0 1 {name=MCTA
+C {devices/lab_pin.sym} 800 600 0 1 {name=l57 sig_type=std_logic lab=cm_ctl}
+C {devices/lab_pin.sym} 670 600 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 650 3 0 {name=l59 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 500 50 0 1 {name=MCA1
+W=32
+L=1
+nf=1
+mult=1
+ad=9.28
+pd=64.58
+as=9.28
+ps=64.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 180 50 0 0 {name=MCA2
+W=32
+L=1
+nf=1
+mult=1
+ad=9.28
+pd=64.58
+as=9.28
+ps=64.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 140 50 0 0 {name=l67 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 30 -580 0 1 {name=l70 sig_type=std_logic lab=r2m[1:22]}
+C {devices/lab_pin.sym} -30 -580 0 0 {name=l71 sig_type=std_logic lab=r2m[2:23]}
+C {devices/lab_pin.sym} 30 -380 0 1 {name=l72 sig_type=std_logic lab=r2x[1:22]}
+C {devices/lab_pin.sym} -30 -380 0 0 {name=l73 sig_type=std_logic lab=r2x[2:23]}
+N 0 70 0 120 {}
+N 40 210 100 210 {}
+N 100 210 100 100 {}
+N 100 100 0 100 {}
+N 0 150 -70 150 {}
+C {sky130_fd_pr/nfet_01v8.sym} 20 150 0 1 {name=MCDC
+W=8
+L=2
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 150 0 1 {name=l74 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} -70 150 0 0 {name=l75 sig_type=std_logic lab=VSS}
+N 0 180 -60 180 {}
+C {devices/lab_wire.sym} -40 180 0 0 {name=l76 sig_type=std_logic lab=cmy}
+C {sky130_fd_pr/pfet_01v8.sym} -1500 200 0 0 {name=MPV
 W=4
 L=8
 nf=1
@@ -710,13 +684,9 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 340 -150 1 0 {name=l63 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 -90 0 1 {name=l64 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 270 -90 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {devices/lab_wire.sym} 420 -20 0 1 {name=l66 sig_type=std_logic lab=cta}
-C {sky130_fd_pr/pfet_01v8.sym} 500 50 0 1 {name=MCA1
+C {sky130_fd_pr/nfet_01v8.sym} -1500 300 0 0 {name=MTV
 W=8
-L=1
+L=2
 nf=1
 mult=1
 ad=2.32
@@ -728,17 +698,42 @@ nrs="'0.29 / W'"
 sa=0
 sb=0
 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 180 50 0 0 {name=MCA2
-W=8
-L=1
+C {sky130_fd_pr/res_high_po.sym} -1480 390 0 0 {name=RV
+W=0.35
+L=280
+model=res_high_po
+spiceprefix=X
+mult=1}
+N -1480 140 -1480 170 {}
+N -1540 200 -1520 200 {}
+N -1480 200 -1420 200 {}
+N -1480 230 -1480 270 {}
+N -1520 300 -1540 300 {}
+N -1540 300 -1540 250 {}
+N -1540 250 -1480 250 {}
+N -1480 300 -1420 300 {}
+N -1480 330 -1480 360 {}
+N -1480 420 -1480 440 {}
+N -1500 390 -1540 390 {}
+C {devices/lab_pin.sym} -1480 140 1 0 {name=l77 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1540 200 0 0 {name=l78 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -1420 200 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} -1540 270 0 0 {name=l80 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} -1420 300 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1480 440 3 0 {name=l82 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1540 390 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} -1480 345 0 1 {name=l84 sig_type=std_logic lab=xcas}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -90 0 1 {name=MCTA1
+W=4
+L=16
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -746,4 +741,113 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 140 50 0 0 {name=l67 sig_type=std_logic lab=vcm}
+C {sky130_fd_pr/pfet_01v8.sym} 180 -90 0 0 {name=MCTA2
+W=4
+L=16
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 340 -20 1 0 {name=RDA
+W=0.35
+L=2240
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 480 -150 480 -120 {}
+N 200 -150 200 -120 {}
+N 480 -90 440 -90 {}
+N 200 -90 240 -90 {}
+N 480 -60 480 20 {}
+N 200 -60 200 20 {}
+N 480 -20 370 -20 {}
+N 310 -20 200 -20 {}
+N 480 50 440 50 {}
+N 440 50 440 0 {}
+N 440 0 480 0 {}
+N 200 50 240 50 {}
+N 240 50 240 0 {}
+N 240 0 200 0 {}
+C {devices/lab_pin.sym} 480 -150 1 0 {name=l90 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 -150 1 0 {name=l91 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 440 -90 0 0 {name=l92 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 240 -90 0 1 {name=l93 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 -90 0 1 {name=l94 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 160 -90 0 0 {name=l95 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 340 -40 1 0 {name=l96 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 480 -40 0 1 {name=l97 sig_type=std_logic lab=cta1}
+C {devices/lab_wire.sym} 200 -40 0 0 {name=l98 sig_type=std_logic lab=cta2}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -90 0 0 {name=MCTB1
+W=4
+L=16
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -180 -90 0 1 {name=MCTB2
+W=4
+L=16
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -340 -20 1 0 {name=RDB
+W=0.35
+L=2240
+model=res_high_po
+spiceprefix=X
+mult=1}
+N -480 -150 -480 -120 {}
+N -200 -150 -200 -120 {}
+N -480 -90 -440 -90 {}
+N -200 -90 -240 -90 {}
+N -480 -60 -480 20 {}
+N -200 -60 -200 20 {}
+N -480 -20 -370 -20 {}
+N -310 -20 -200 -20 {}
+N -480 50 -440 50 {}
+N -440 50 -440 0 {}
+N -440 0 -480 0 {}
+N -200 50 -240 50 {}
+N -240 50 -240 0 {}
+N -240 0 -200 0 {}
+C {devices/lab_pin.sym} -480 -150 1 0 {name=l100 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -200 -150 1 0 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -440 -90 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -240 -90 0 0 {name=l103 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -520 -90 0 0 {name=l104 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -160 -90 0 1 {name=l105 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -340 -40 1 0 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} -480 -40 0 0 {name=l107 sig_type=std_logic lab=ctb1}
+C {devices/lab_wire.sym} -200 -40 0 1 {name=l108 sig_type=std_logic lab=ctb2}
+T {cascode bias, MPV 4/8 at 0.50 uA from vbp into MTV, a copy of
+the fold cascode, over RV 0.35/280, about 290 kohm
+the fold sits at RV's drop, which leaves each cascode
+0.1 V at an output 100 mV below vcm with 50 mV of offset} -1760 480 0 0 0.25 0.25 {}
