@@ -70,7 +70,7 @@ Each triode device conducts
 
 at zero drain-source voltage, which is Vgs - Vt in strong inversion and falls as exp((Vgs - Vt)/(n UT)) in weak inversion. An element's conductance is its main device plus its partner, each at its own gate line. When VCTRL rises, vg1n rises and vg1p falls, which lowers both R1, while vg2a and vg2b fall, which raises both R2, so the gain in dB follows the pseudo-exponential law of the cited wideband cell.
 
-Each NMOS element has a partner device of the same size. Its gate line sits about 0.26 V below the main line for both elements of the first cell and about 0.34 V below it for the second cell's R2 (split bench at tt, 0.251 V to 0.339 V over the control range). The partner conducts only near the low-resistance end of its element's range, so it stretches the conductance ratio that the overdrive limits allow. The second cell's partner is held further below because closer in it still conducted in weak inversion at maximum gain, where its exponential conductance distorted the 400 mVpp output. The PMOS R1p has no partner.
+Each NMOS element has a partner device. In the first cell the partner is the size of its main device and its gate line sits about 0.26 V below the main line. The second cell's R2 is a chain of 24 devices (0.84/3.3) with a partner chain four times wider, whose line sits about 0.53 V below the main line at tt. The partner conducts only near the low-resistance end of its element's range, so it stretches the conductance ratio that the overdrive limits allow. The second cell's partner is held far below and made wide because closer in it still conducted in weak inversion at maximum gain, where its exponential conductance distorted the 400 mVpp output. The PMOS R1p has no partner.
 
 .. image:: img/gain_law.png
 
@@ -105,9 +105,9 @@ Input noise, 10 Hz to 20 kHz (uVrms)         model   20.89   16.82    34.10   27
                                              extr.   20.80   16.78    33.95   27.48   16.39
 ============================================ ======= ======= ======== ======= ======= =======
 
-At tt the model's noise budget at maximum gain is, in uVrms: first cell tails 12.3, first cell outputs (folding sources and sinks) 12.0, first cell R1 7.3, first cell pair 6.6, first cell R2 2.2, second cell 6.4 in all, source resistance 0.8.
+At tt the model's noise budget at maximum gain is, in uVrms: first cell tails 12.3, first cell outputs (folding sources and sinks) 12.0, first cell R1 7.3, first cell pair 6.6, first cell R2 2.2, second cell 6.0 in all, source resistance 0.8.
 
-At a 1 mV control step the model's deviation from the dB-linear fit stays within 1.02 dB at every corner and crossing, and within 0.82 dB in each of 200 mismatch samples at tt. doc/model_records.rst lists both.
+At a 1 mV control step the model's deviation from the dB-linear fit stayed within 1.02 dB at every corner and crossing, and within 0.82 dB in each of 200 mismatch samples at tt, on the design before the second cell's output stage was rebuilt. doc/model_records.rst lists both and has not been regenerated since. The noise budget above is from the model run of the sign-off (model bench, tt) on the rebuilt design.
 
 Results
 -------
@@ -117,44 +117,45 @@ Every row below is from transistors with the first cell extracted (*extracted*),
 ================================================== ================ ======= ======== ======= ======= =======
 Row                                                Limit            tt      ss_cold  ss_hot  ff_hot  sf_cold
 ================================================== ================ ======= ======== ======= ======= =======
-Gain at maximum control (dB)                       at least 26      34.6    37.2     35.3    31.3    33.4
-Gain range (dB)                                    at least 40      47.3    48.4     44.3    41.6    47.4
-Deviation from the dB-linear fit (dB)              at most 1.5      0.57    0.86     0.78    0.95    0.63
--3 dB bandwidth at maximum gain (kHz)              at least 40      62.9    69.8     40.2    56.9    74.1
-THD, 400 mVpp out, maximum gain (%)                at most 1        0.51    0.81     2.11    0.58    0.21
-THD, 200 mVpp in, minimum gain (%)                 at most 1        0.44    0.81     0.38    0.26    0.95
-Input noise, 10 Hz to 20 kHz (uVrms)               at most 50       20.8    16.8     34.0    27.5    16.4
-Phase margin, first cell's loop (deg)              at least 50      77.6    73.8     77.4    81.1    77.3
-Phase margin, second cell's loop (deg)             at least 50      82.1    82.0     82.2    82.9    84.3
-Start-up settling (us)                             at most 1000     70.2    67.4     74.2    73.2    70.1
-Output common-mode error, either cell (mV)         at most 25       7.2     14.7     4.5     14.7    34.6
-Transient gain span (dB)                           at least 40      47.0    48.5     43.8    41.4    48.0
-Model against transistors (dB)                     at most 1        0.06    0.10     0.05    0.03    0.06
-Supply power (uW)                                  at most 60       52.2
+Gain at maximum control (dB)                       at least 26      33.6    35.8     34.1    30.1    31.8
+Gain range (dB)                                    at least 40      46.3    48.0     43.8    41.5    46.6
+Deviation from the dB-linear fit (dB)              at most 1.5      0.61    0.97     0.73    0.69    0.74
+-3 dB bandwidth at maximum gain (kHz)              at least 40      76.6    90.9     49.6    64.3    97.6
+THD, 400 mVpp out, maximum gain (%)                at most 1        0.65    0.70     0.83    0.83    0.51
+THD, 400 mVpp out, VCTRL = 1.2 V (%)               at most 1        0.44    1.18     0.65    0.89    2.13
+THD, 200 mVpp in, minimum gain (%)                 at most 1        0.43    0.81     0.34    0.26    0.97
+Input noise, 10 Hz to 20 kHz (uVrms)               at most 50       20.7    16.8     33.8    27.2    16.3
+Phase margin, first cell's loop (deg)              at least 50      78.3    75.6     78.5    82.3    80.0
+Phase margin, second cell's loop (deg)             at least 50      70.7    72.1     70.5    67.3    71.1
+Start-up settling (us)                             at most 1000     68.5    65.8     72.3    71.4    68.6
+Output common-mode error, either cell (mV)         at most 25       7.2     14.7     4.6     14.7    34.6
+Transient gain span (dB)                           at least 40      46.1    47.8     43.6    41.3    46.4
+Model against transistors (dB)                     at most 1        0.07    0.12     0.17    0.11    0.07
+Supply power (uW)                                  at most 60       53.1
 ================================================== ================ ======= ======== ======= ======= =======
 
-THD at maximum gain misses its limit at ss_hot and stands in signoff/pending with its cause and its five recorded attempts (doc/failures.rst). At sf_cold the THD figure is judged at 107.75 mVpp, because the second cell's output runs away before 400 mVpp there, and the first cell's common mode sits 34.6 mV low. Both stand in signoff/pending. Elsewhere the THD bench holds the output at 400 mVpp within 0.1%. The bandwidth at ss_hot meets its row by 0.4%.
+THD at maximum gain meets its limit at every corner, and the THD bench holds the output at 400 mVpp within 0.1% everywhere. At maximum gain the first cell gives 0.41% to 0.55% of it and the second cell the rest, so no corner rests on one cell cancelling the other. THD at 400 mVpp and VCTRL = 1.2 V, a row of the project's own because an AGC loop holds the output at its set level at every gain, misses at ss_cold and sf_cold, and the first cell's common mode sits 34.6 mV low at sf_cold. Both stand in signoff/pending (doc/failures.rst). The bandwidth at ss_hot meets its row by 24%.
 
 Mismatch
 ~~~~~~~~
 
-Each row below is judged in 20 fixed-seed samples (extracted), at tt and, where marked, at ss_hot. The CI's draw is the one ``signoff run`` makes. The second draw was run outside CI with ``signoff sim signoff/frictiongain.toml gain thd --corner tt --samples 20 --seed 2`` and ``signoff sim signoff/frictiongain.toml gain --corner ss_hot --samples 20 --seed 2``.
+Each row below is judged in 20 fixed-seed samples (extracted), at tt and, where marked, at ss_hot, in the draw that ``signoff run`` makes. A second draw (``--seed 2``) was not run on this state of the project.
 
-============================================ ================ ========================== ==========================
-Figure                                       Limit            CI's draw                  Second draw
-============================================ ================ ========================== ==========================
-Gain at maximum control, tt (dB)             at least 26      29.9 to 37.1 (sigma 2.0)   31.0 to 38.0 (sigma 1.8)
-Gain at maximum control, ss_hot (dB)         at least 26      30.8 to 37.4 (sigma 1.8)   31.6 to 38.3 (sigma 1.7)
-Gain range, tt (dB)                          at least 40      43.9 to 49.1 (sigma 1.5)   45.4 to 49.5 (sigma 1.4)
-Gain range, ss_hot (dB)                      at least 40      40.9 to 45.7 (sigma 1.3)   42.2 to 46.2 (sigma 1.3)
-Deviation from the dB-linear fit, tt (dB)    at most 1.5      0.36 to 0.63               0.50 to 0.66
-Output offset at maximum gain, tt (mV)       +/-100           -129 to +37 (sigma 36.5)   -52 to +72 (sigma 34.2)
-Output offset at maximum gain, ss_hot (mV)   +/-100           -170 to +52 (sigma 50.5)   -79 to +102 (sigma 52)
-THD at maximum gain, tt                      at most 1%       14 of 20 over, worst 6.45% 8 of 20 over, worst 2.46%
-THD at maximum gain, ss_hot                  at most 1%       20 of 20 over, worst 4.42% not run
-============================================ ================ ========================== ==========================
+============================================ ================ ==========================
+Figure                                       Limit            CI's draw
+============================================ ================ ==========================
+Gain at maximum control, tt (dB)             at least 26      29.0 to 37.2 (sigma 2.0)
+Gain at maximum control, ss_hot (dB)         at least 26      29.6 to 37.3 (sigma 1.9)
+Gain range, tt (dB)                          at least 40      43.1 to 48.6 (sigma 1.4)
+Gain range, ss_hot (dB)                      at least 40      40.5 to 45.8 (sigma 1.3)
+Deviation from the dB-linear fit, tt (dB)    at most 1.5      0.47 to 0.72
+Output offset at maximum gain, tt (mV)       +/-100           -97.9 to +44.0 (sigma 37.1)
+Output offset at maximum gain, ss_hot (mV)   +/-100           -130.5 to +61.1 (sigma 52.9)
+THD at maximum gain, tt                      at most 1%       6 of 20 over, 0.58% to 1.62%
+THD at maximum gain, ss_hot                  at most 1%       15 of 20 over, 0.77% to 2.76%
+============================================ ================ ==========================
 
-The gate lines vary with a sigma of 8.9 mV to 10.5 mV over vg1n, vg2a and vg2b at both ends of the control range, and 5.4 mV to 5.7 mV for vg1p (split bench, 20 fixed-seed samples at tt, run outside CI as ``signoff sim signoff/frictiongain.toml split --corner tt --samples 20``, since no row of CI draws the split bench in mismatch). Before the splitter's mirrors were resized they varied by 29 mV to 42 mV and moved together, and the maximum gain had a sigma of 4.8 dB. The offset and THD rows miss and stand in signoff/pending: the offset comes from the two cells' current sources (doc/failures.rst), and THD at maximum gain follows each sample's offset. The sample with the largest offset (-129 mV) is also the one whose output stops at 362.7 mVpp.
+The gate lines vary with a sigma of 8.9 mV to 10.5 mV over vg1n, vg2a and vg2b at both ends of the control range, and 5.4 mV to 5.7 mV for vg1p (split bench, 20 fixed-seed samples at tt, run outside CI as ``signoff sim signoff/frictiongain.toml split --corner tt --samples 20`` before the second cell's output stage was rebuilt). The offset at ss_hot and THD in mismatch miss and stand in signoff/pending. The offset comes from the two cells' current sources (doc/failures.rst), and at maximum gain it turns R2's cubic term into a second harmonic, so THD follows each sample's offset. The output offset at tt meets its row by 2 mV in the worst sample, which is no margin.
 
 The project also holds the overdrive floors of the plan as rows of its own, measured by the splitter bench from the simulated gds of a copy of each triode device (extracted):
 
@@ -185,7 +186,7 @@ THD at maximum gain against the differential output level, at tt and ss_hot. Thi
 
 .. image:: img/thd_levels.png
 
-At 400 mVpp the sweep gives 0.51% at tt and 2.11% at ss_hot, as the THD bench does. Above 400 mVpp the tt curve is not monotonic (1.77% at 700 mVpp, 0.44% at 800 mVpp). Nine levels do not resolve it, so read the curve at its points only.
+This plot was drawn before the second cell's output stage was rebuilt and has not been redrawn: at 400 mVpp it gives 0.51% at tt and 2.11% at ss_hot, against 0.65% and 0.83% now (thd bench). Run ``make plots`` to redraw it for the design as it stands.
 
 Blocks
 ------
@@ -200,7 +201,7 @@ vga_cell_n
     NMOS pair (two W=64 L=4 per side, 2.2 uA a side) on split tails, R1 (W=1 L=10 halves with partners) between the sources, folding PMOS sources 40 um long, PMOS cascodes and output sinks from vbn. Each current source is sized for mismatch and flicker noise: tails of four series pairs W=8 L=16 a side, folding sources of five series pairs W=8 L=20 a side fed from a copy of a tail unit, so that the output branch stays one tail unit (0.54 uA) over the corners. The common-mode loop senses both outputs against vcm with two PMOS pairs and trims a fifth of the output sink current through a small series-pair sink.
 
 vga_cell_p
-    PMOS pair (W=40 L=1) on split 1 uA tails, R1p between the sources, NMOS folding sinks (W=3.6 L=16, long for offset) with half-strength cascodes that hold the fold near 0.19 V for output swing, PMOS cascoded output sources. Its common-mode loop trims one third of each folding sink.
+    PMOS pair (W=40 L=1) on split 1 uA tails, R1p (W=1.25 L=3.5 halves) between the sources, NMOS folding sinks (three W=8 L=8 units a side), cascodes W=8 L=2 in weak inversion, PMOS cascoded output sources, and R2 as a chain of 24 devices W=0.84 L=3.3 with a partner chain W=3.36. The cascodes take their gate from a local replica, a vbp unit into a copy of the cascode standing on 290 kohm of poly, so the fold sits at 0.13 V to 0.16 V at every corner and the cascode keeps its saturation at the output's negative peak. Every folding sink is on the common-mode loop. Its loop diode is one sink unit held at the sinks' own drain voltage by a cascode copy, so the loop needs no correction current. The sense pairs (W=32 L=1) sit on split tails with 2.4 Mohm of poly between them, which keeps them linear over the swing and puts the crossover near 130 kHz.
 
 Layout of the first cell
 ------------------------

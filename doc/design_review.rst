@@ -228,3 +228,93 @@ The resized splitter was read against the specification and the plan and worked 
      - none
      - No fault found. MRP keeps 52 mV to 62 mV of saturation margin at ss_cold and sf_cold, MRK at least 205 mV, and the tails at least 213 mV at VCTRL = 0.9 V when cold.
      - row startup at every corner
+
+Review of the second cell's output stage
+----------------------------------------
+
+The rebuilt output stage and common-mode loop of the second cell were read against the specification and the plan and worked through at the worst corners: headroom with 400 mVpp and 50 mV of offset on each side, loop stability with the poly at its low corner, start-up from forced wrong states, and THD at mid control. The runs were the thd, cmloop and startup benches at the named corners and scratch decks built from them (DC operating points at the signal peaks, THD with an input offset, start-ups from ``.ic`` states), all from schematics. Mismatch, noise, bandwidth and the gain and split benches were not part of this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - THD at 400 mVpp and VCTRL = 1.2 V is 2.13% at sf_cold and 1.18% at ss_cold. thd_min_gain_input_cm misses at ss_cold with 0.95 V input common mode (1.03%).
+     - serious
+     - Not fixed. Both rows stand in signoff/pending. The first cell's output swings 190 mVpp at that control and carries 1.24% at sf_cold.
+     - rows thd_mid_gain and thd_min_gain_input_cm
+   * - P2
+     - The second cell's share of P1 was put on its R2 partner. At sf_cold and 1.2 V the partner carries 0.4 nA against 224 nA in the main chain. A DC sweep puts 11.7% of gain loss at the peak in the first cell and 7.6% in the second, where one half of R1p falls from 0.151 V to 0.107 V of overdrive with 43 mV across it.
+     - moderate
+     - doc/failures.rst corrected. R1p at mid control (more overdrive or more devices in series) is the second cell's lever.
+     - row thd_mid_gain
+   * - P3
+     - With 94 mV of differential output offset THD at maximum gain is 2.21% at ss_hot, 2.27% at ff_hot, 1.34% at ss_cold and 0.57% at sf_cold. Lowering the fold node 45 mV left ss_hot at 2.25%, so the cascode is not the cause. At the ss_hot peak the R2 device at the high output has 0.103 V of overdrive and an eighth of the conductance of the device at the other end.
+     - serious
+     - Not fixed. The output offset (sigma 37 mV at tt) must come down, or R2's floor at maximum gain go up, which costs range. The mismatch rows stay in signoff/pending.
+     - rows thd_max_gain_mismatch and thd_max_gain_mismatch_ss_hot
+   * - P4
+     - With 100 mV of signal and 50 mV of offset on each side, the sense tail on the high output keeps 56 mV against 140 mV of saturation voltage at sf_cold (80 mV at ss_cold), and its current falls from 0.25 uA to 0.15 uA. The output common mode moves 14 mV at sf_cold. THD there is still 0.57%.
+     - minor
+     - Not fixed. A tail unit with a lower saturation voltage, or sense devices with a lower source-gate voltage, would restore it.
+     - row thd_max_gain at sf_cold and the crossings
+   * - P5
+     - Fold cascode and sinks at the negative peak with 50 mV of offset: the cascode keeps 94 mV against 70 mV of saturation voltage at ss_hot and at least 104 mV elsewhere, the sinks 117 mV to 150 mV against 58 mV to 93 mV, the output sources 0.18 V to 0.25 V against 0.14 V to 0.18 V.
+     - none
+     - No fault found.
+     - row thd_max_gain at every corner
+   * - P6
+     - Common-mode loop: 70.7 deg at tt, 67.3 deg at ff_hot, 72.1 deg at ss_cold, 70.5 deg at ss_hot and 71.1 deg at sf_cold, with crossovers of 121 kHz to 140 kHz. With the poly at its low corner 67.3 deg at ss_cold and 68.5 deg at sf_cold, and 16.2 dB of gain margin.
+     - none
+     - No fault found.
+     - row cm_phase_margin_cell2 and the fault cell2_sense_degeneration
+   * - P7
+     - Start-up from outputs, cm_out and vcas forced to either rail at sf_cold and ss_cold returned to the same operating point within 6 us. The startup bench settles in 68.6 us and 65.8 us there.
+     - none
+     - No second stable point found.
+     - row startup at every corner
+
+Review of THD at 400 mVpp
+-------------------------
+
+These cases were found on the design before the second cell's output stage was rebuilt, with the first cell extracted, by the thd bench and scratch decks at the corners, the crossings and in mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - The second cell's fold node sat at 0.19 V at tt, 0.23 V at ss_hot and 0.15 V at ss_cold, so at ss_hot the fold cascode kept 79 mV at the output's negative peak and THD at maximum gain was 2.07%. No fixed vbnc served every corner.
+     - serious
+     - The cascodes take vcas from a local copy of the cascode standing on a poly resistor, so the fold sits at 0.13 V to 0.16 V at every corner (doc/failures.rst, fold cascode out of saturation when hot).
+     - row thd_max_gain at every corner
+   * - T2
+     - The second cell's common-mode sense pairs were linear over about 70 mV, so the output common mode carried 11.4 mV at 2 kHz at ff, 1.62 V and -40 C and the output ran away at sf_cold.
+     - serious
+     - Every sink is on the loop with a matched loop diode, the sense pairs are 32/1 on split tails with 2.4 Mohm between them (doc/failures.rst, common-mode error at twice the signal frequency). The output reaches 400 mVpp at sf_cold. P4 above stays open for 50 mV of offset when cold.
+     - rows thd_level and cm_phase_margin_cell2 at every corner
+   * - T3
+     - R2 at maximum gain sits in moderate inversion in both cells. The first cell's own third harmonic is 0.47% at tt, all of it from its R2.
+     - serious
+     - The second cell's R2 is 24 short devices in series (0.42% for the element alone at ss_hot against 1.04%), and its partner is 0.53 V below the main line and four times wider. The floors were not raised, because each costs range at ff_hot, and the first cell, which is drawn, was not changed. Budget at maximum gain: first cell 0.41% to 0.55%, second cell 0.1% to 0.4%, at every corner.
+     - rows thd_max_gain, r2a_floor and r2b_floor
+   * - T4
+     - THD at 400 mVpp away from maximum gain was up to 2.07% at ss_hot and had no row.
+     - serious
+     - The thd bench also sizes the drive for 400 mVpp at VCTRL = 1.2 V (rows thd_mid_gain and thd_mid_level). It misses at ss_cold and sf_cold (P1).
+     - rows thd_mid_gain and thd_mid_level at every corner
+   * - T5
+     - Bandwidth at maximum gain was 42.3 kHz at ss_hot, 6% over its limit.
+     - moderate
+     - R1p is wider and R2 shorter, so the second cell keeps its gain with a shorter R2. The bandwidth at ss_hot is 49 kHz.
+     - row bandwidth at every corner

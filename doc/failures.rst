@@ -63,7 +63,7 @@ THD judged below its output level
 Planted circuit fault lost with the drawn first cell
     Once the chain simulates the extracted first cell, a fault in its schematic changes nothing that a bench sees. The circuit fault now sits in the second cell: its controlled sinks at W=8 instead of the loop diode's W=2. Three times the width left 51 deg of phase margin, which the row does not catch, so the fault is four times, which gave 40 deg to 43 deg.
 
-THD at maximum gain above 1% when hot (open)
+THD at maximum gain above 1% when hot
     Ideal resistors put in place of each triode device in scratch runs located the distortion. In the first cell all of it comes from R2 (0.47% to 0.50% at its output with R2 as drawn, 0.004% with an ideal R2). In the second cell at ss_hot, R2 adds about 1.6% and the rest of the cell about 0.5%. Attempts, each with its figures at tt, ss_cold, ss_hot and ff_hot:
 
     1. The second cell's R2 floor raised to 0.25 V and the first cell's to 0.10 V: 0.91%, 1.30%, 1.44%, 1.16%, with the range at ff_hot down to 39.7 dB.
@@ -72,10 +72,12 @@ THD at maximum gain above 1% when hot (open)
     4. The first cell's pair gm doubled with R1 and R2 halved, so that the first cell keeps its share of the gain: 1.01%, 1.71%, 1.66%, 1.37%, judged at a level that reached only 384 mVpp at ss_cold.
     5. The second cell's R2 partner, whose line sits 0.3 V below the main line, still conducts in weak inversion at maximum gain, and an ideal resistor in its place cut THD at tt from 0.89% to 0.23%. Its offset is now 0.4 V, which turns it off at maximum gain: 0.50%, 0.72%, 2.07%, 0.59%, with the first cell extracted and the range at ff_hot at 42.5 dB. The same step on the first cell's partner changed nothing and cost 1 dB of range, so it was not kept.
 
-    The row stays in signoff/pending for ss_hot. Raising the second cell's R2 floor at ss_hot needs its gate line higher at minimum gain, where the line headroom already stands at 143 mV against its 120 mV row at ss_cold.
+    6. The second cell's output stage was rebuilt against each mechanism in turn (the entries below): 0.65%, 0.70%, 0.83%, 0.83% and 0.51% at tt, ss_cold, ss_hot, ff_hot and sf_cold (thd bench, first cell extracted). The 0.50% at tt before this rested on the second cell's expansive common-mode error cancelling its compressive R2 and cascode. Now no mechanism cancels another. The first cell gives 0.41% to 0.55% of compressive third harmonic at every corner, and the second cell 0.1% to 0.4% more.
 
-Second cell's output runs away at sf_cold (open)
-    At sf, 1.62 V and -40 C, found by the crossings run with the first cell extracted, the second cell's output at maximum gain follows its small-signal gain of 5.3 up to 200 mVpp, but at 400 mVpp one output jumps to 1.15 V and the THD bench's drive correction ends at 115 mVpp. The first cell's common mode also sits 34.6 mV low there, because its output branch falls to 0.86 of a tail unit while the fixed sink stays at 0.75. The cause of the runaway is the second cell's common-mode sense: its PMOS pairs run in weak inversion, linear over only about 70 mV, so at large swings the sensed common mode is wrong, the output common mode rises, R2's overdrive falls and the gain expands. In a scratch run with a poly resistor of 800 kohm between the sources of each sense pair on split tails, the output reached 386 mVpp at sf_cold, but THD at maximum gain rose to 1.97% at tt and 2.53% at ss_hot, because the lower loop gain moves the output common mode that R2 sees. The pairs cannot leave weak inversion, since at ss_cold they sit 1.22 V below the supply with their gates at vcm. The crossing stands in signoff/pending for the second cell's redesign.
+    The row thd_max_gain is met at every corner. In mismatch it is not (THD in mismatch, below).
+
+Second cell's output runs away at sf_cold
+    At sf, 1.62 V and -40 C, found by the crossings run with the first cell extracted, the second cell's output at maximum gain follows its small-signal gain of 5.3 up to 200 mVpp, but at 400 mVpp one output jumps to 1.15 V and the THD bench's drive correction ends at 115 mVpp. The first cell's common mode also sits 34.6 mV low there, because its output branch falls to 0.86 of a tail unit while the fixed sink stays at 0.75. The cause of the runaway is the second cell's common-mode sense: its PMOS pairs run in weak inversion, linear over only about 70 mV, so at large swings the sensed common mode is wrong, the output common mode rises, R2's overdrive falls and the gain expands. In a scratch run with a poly resistor of 800 kohm between the sources of each sense pair on split tails, the output reached 386 mVpp at sf_cold, but THD at maximum gain rose to 1.97% at tt and 2.53% at ss_hot, because the lower loop gain moves the output common mode that R2 sees. The pairs cannot leave weak inversion, since at ss_cold they sit 1.22 V below the supply with their gates at vcm. The rebuilt common-mode loop below holds the output at sf_cold (400 mVpp, 0.51% THD at maximum gain). The first cell's 34.6 mV common-mode error there is not changed by it and stands in signoff/pending.
 
 R1 at maximum gain is 5.2/gm, not 8/gm
     With its partner conducting at maximum gain, R1 comes to 222 kohm against a pair gm of 23.4 uS at tt in the first cut, which is 5.2/gm. The 2/gm term then takes about 2.9 dB off the top of the first cell's law, against 1.9 dB at 8/gm. The redesign for noise kept the ratio, doubling the gm and halving R1. The range still meets its limit at every corner.
@@ -95,3 +97,30 @@ Long PMOS copies short of their diode
 
 Output offset sigma above 25 mV (open)
     With the gate lines fixed the output offset at maximum gain still has a sigma of 36.5 mV on the CI's draw at tt (-129 mV to +37 mV) and 34.2 mV on a second draw (seed 2), against a target of 25 mV that leaves the +/-100 mV row four sigma. A budget of all 230 devices of the chain at VCTRL = 1.5 V and tt, each with a 1 mV source in series with its gate and the kit's threshold sigma, gives 34.2 mV: 29.0 mV from the first cell (5.9 mV at its own output, times the second cell's gain), 18.2 mV from the second cell, and nothing from the splitter or the bias generator. In the first cell about thirty devices give 4.7 mV to 5.4 mV each (tails, folding sources, fixed and controlled sinks). In the second cell the controlled folding sinks MSA and MSB (W=2 L=8) give 6.6 mV each, the output sources MPA and MPB (W=4 L=8) 6.1 mV each and the tail units 4.6 mV each. Longer output sources and tails in the second cell were tried once before and moved THD at maximum gain (long current sources in the second cell moved THD, above), and the first cell is drawn, so neither was changed here. The row stands in signoff/pending.
+
+Fold cascode out of saturation when hot
+    The second cell's fold cascodes took vbnc from the bias generator, a stack of long diodes whose voltage hardly moves with temperature, while the cascode's own gate-source voltage falls when hot. The fold node sat at 0.19 V at tt, 0.24 V at ss_hot and ff_hot and 0.16 V at ss_cold, so at ss_hot the cascode kept 73 mV at the output's negative peak and left saturation once a cycle. A source in series with vbnc in a scratch copy moved THD at ss_hot from 2.1% at 0 V to 0.64% at -80 mV, but raised it at tt and ss_cold through the common-mode error of the next entry. The cascodes are now 8/2 in weak inversion on a local line vcas: a vbp unit runs into a diode-connected copy of the cascode standing on a 290 kohm poly resistor (MPV, MTV, RV), so the fold sits at the resistor's drop, 0.13 V to 0.16 V over the five corners, and the cascode keeps 0.14 V at the negative peak at ss_hot. Lower than that the sinks leave saturation and the gain falls (46 dB to 34 dB of chain gain at tt as the fold went from 0.135 V to 0.094 V).
+
+Common-mode error of the second cell at twice the signal frequency
+    The second cell's output common mode moved by 6 mV at tt and 12 mV at ss_cold at 2 kHz with 400 mVpp out. A triode R2 driven symmetrically is linear only while the common mode of its ends stays put, so this ripple changed R2's overdrive at the peaks and gave -1.3% of expansive third harmonic at ss_cold. Two causes were found. The fixed sinks came from vbn and the sources from vbp, so the loop had to supply a correction current, and its weak-inversion sense pairs lose their transconductance at the peaks, so the common mode rose there until the correction was met. The sense tails also sat at 0.14 V at ss_cold, and their current fell by 5.6% at the peaks. Every fold sink is now on the loop (three 8/8 units a side), and the loop diode MCD is one unit held at the sinks' own drain voltage by a cascode copy MCDC, so the sinks carry three times its current exactly and the loop needs no correction. The sense pairs are 32/1, which leaves their tails 0.18 V at sf_cold, and 2.4 Mohm of poly between the split tails of each pair keeps it linear over the swing. At 400 mVpp the common mode now moves by 0.1 mV at tt, 0.2 mV at ss_hot and ff_hot, 1.4 mV at ss_cold and 4.4 mV at sf_cold. With 50 mV of offset on each side as well, the tail on the high output leaves saturation at sf_cold and ss_cold and the common mode moves by 14 mV at sf_cold (design review of the second cell's output stage, P4), which costs no THD at sf_cold (0.57%) but stays open.
+
+Second cell's common-mode loop at 18 deg of phase margin
+    With every sink on the loop and the undegenerated sense pairs, the loop crossed over at 460 kHz to 535 kHz with 18 deg to 31 deg of margin: the gates of six 8/8 sinks load cm_out. Sinks of 4/4 gave 48 deg to 54 deg but double their share of the output offset. The 2.4 Mohm between each pair's tails lowers the sense transconductance, and the crossover fell to 117 kHz to 130 kHz with 68 deg to 73 deg at the five corners. 600 kohm gave 43 deg to 52 deg and 1.2 Mohm 57 deg to 64 deg.
+
+Third harmonic of the second cell's R2
+    With the common mode held and the cascode saturated, the second cell's R2 still gave most of the cell's distortion. A DC sweep of the element alone at 200 mV amplitude gave 0.55% of third harmonic at tt and 1.04% at ss_hot for three 0.42/17 devices in series. The figure falls as the element is split into more devices of the same total resistance, 0.26% and 0.51% for twelve 0.42/4.25, and 0.24% and 0.44% for twelve 0.84/8.5, but rises again for devices shorter than about 3 um (0.79% at ss_hot for thirty-six 0.42/1.1). The element is now 24 devices 0.84/3.3 (0.42% at ss_hot), with its partner as the same chain.
+
+R2 partner conducting at maximum gain
+    The second cell's R2 partner sat 0.34 V below the main line, so at maximum gain it was just under threshold and carried about 2% of the element's conductance in weak inversion, where its current follows sinh of the voltage across it. Shifting its gate 0.1 V lower in a scratch copy cut THD at maximum gain at tt from 1.33% to 0.96%. The partner is now 0.53 V below the main line (R2BX1 to R2BX3 at L=426) and four times wider than the main device, so that it still stretches the range at minimum gain. The range at ff_hot went from 41.6 dB to 41.5 dB. With the partner three times wider and 0.49 V below, THD at ff_hot was 0.99% and the range 41.9 dB.
+
+Bandwidth lost with the longer R2
+    The first 24-device R2 was 8% longer in resistance than before and the bandwidth at ss_hot fell to 38.3 kHz. R1p went from 1/3.5 to 1.25/3.5 and each R2 device from L=4 to L=3.3, so the second cell keeps its gain with a shorter R2, and the bandwidth at ss_hot is now 49 kHz, 23% over its limit.
+
+Attempts on the second cell that were not kept
+    Degeneration between split tails of the 8/1 sense pairs, without the other changes, took the sense tails out of saturation at ss_cold and gave 2.3% of expansive THD there. A pair current of 1.5 uA a side, to lower the first cell's swing, cut THD at ss_hot by 0.07% but raised it at ss_cold to 1.22%. A 24-device R2 of 1.68/8.5 lowered the element's own distortion further but its channel capacitance took 1.3 dB of gain at tt.
+
+THD at 400 mVpp and VCTRL = 1.2 V when cold (open)
+    An AGC loop holds the output at its set level at every gain, so THD is also judged at 400 mVpp with VCTRL = 1.2 V (rows thd_mid_gain and thd_mid_level). It is 0.44% at tt but 1.18% at ss_cold and 2.13% at sf_cold (scratch run of the thd bench with the first cell extracted). At that control the second cell's gain is only about 2, so the first cell's output swings 190 mVpp, and at sf_cold that output alone carries 1.24% of third harmonic. The second cell adds about 1%. Its partner carries under 0.5 nA there against 224 nA in the main chain, so it is not the cause. A DC sweep at sf_cold puts 11.7% of incremental gain loss at the peak in the first cell and 7.6% in the second, where one half of R1p falls from 0.151 V to 0.107 V of overdrive with 43 mV across it. Which of the first cell's devices gives its part was not separated. The row stands in signoff/pending.
+
+THD in mismatch follows the output offset (open)
+    The CI's twenty samples give THD at maximum gain of 0.58% to 1.62% at tt, 6 of them over 1%, and 0.77% to 2.76% at ss_hot, 15 of them over 1%. In a scratch run of an earlier step of the rebuild the samples that missed carried a second harmonic that the nominal design does not have, 1.36% in the worst, whose output offset was -83 mV. With 94 mV of output offset put in at the input, THD at maximum gain is 2.21% at ss_hot and 2.27% at ff_hot (design review of the second cell's output stage, P3). An offset across R2 turns its cubic term into a second harmonic of about six times the third harmonic times the offset over the peak swing. The output offset has a sigma of 37 mV at tt on the CI's draw, and most of it comes from the two cells' current sources (Output offset sigma above 25 mV, above). The rows thd_max_gain_mismatch and thd_max_gain_mismatch_ss_hot stand in signoff/pending until the offset is reduced.

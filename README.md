@@ -26,29 +26,32 @@ Figures come from `signoff run signoff/frictiongain.toml` on this state of the p
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Gain at maximum control | at least 26 dB | 34.6 dB | 31.3 dB (ff_hot) |
-| The same in mismatch, 20 samples | at least 26 dB | worst sample 29.9 dB | worst sample 30.8 dB at ss_hot |
-| Gain range | at least 40 dB | 47.3 dB | 41.6 dB (ff_hot) |
-| The same in mismatch, 20 samples | at least 40 dB | worst sample 43.9 dB | worst sample 40.9 dB at ss_hot |
-| Gain range, stretch | 50 dB, not binding | 47.3 dB | 41.6 dB (ff_hot), missed |
-| Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.57 dB | 0.95 dB (ff_hot) |
-| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 0.63 dB | |
-| -3 dB bandwidth at maximum gain | at least 40 kHz | 62.9 kHz | 40.2 kHz (ss_hot) |
-| THD, 400 mVpp out, maximum gain | at most 1% | 0.51% | 2.11% (ss_hot), missed |
-| The same in mismatch, 20 samples | at most 1% | 14 of 20 over, worst 6.45%, missed | 20 of 20 over at ss_hot, worst 4.42%, missed |
-| Output level at which THD is judged | 392 mVpp to 408 mVpp | 400.0 mVpp | 107.75 mVpp (sf_cold), and 362.7 mVpp in one sample at tt, missed |
-| THD, 200 mVpp in, minimum gain | at most 1% | 0.44% | 0.95% (sf_cold) |
-| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 20.8 uVrms | 34.0 uVrms (ss_hot) |
-| Output offset at maximum gain, 20 samples | within +/-100 mV | -129 mV to +37 mV (sigma 36.5 mV), missed | -170 mV to +52 mV at ss_hot, missed |
-| Phase margin, first cell's common-mode loop | at least 50 deg | 77.6 deg | 73.8 deg (ss_cold) |
-| Phase margin, second cell's common-mode loop | at least 50 deg | 82.1 deg | 82.0 deg (ss_cold) |
-| Start-up to both common modes within 20 mV of their final values | at most 1000 us | 70.2 us | 74.2 us (ss_hot) |
-| Steady output common-mode error of either cell against vcm | at most 25 mV | 7.2 mV | 34.6 mV (sf_cold), missed |
-| Supply power, idle | at most 60 uW | 52.2 uW | tt only |
-| Transient gain span, control ramped | at least 40 dB | 47.0 dB | 41.4 dB (ff_hot) |
-| Model against transistors, gain versus control | at most 1 dB | 0.06 dB | 0.10 dB (ss_cold) |
+| Gain at maximum control | at least 26 dB | 33.6 dB | 30.1 dB (ff_hot) |
+| The same in mismatch, 20 samples | at least 26 dB | worst sample 29.0 dB | worst sample 29.6 dB at ss_hot |
+| Gain range | at least 40 dB | 46.3 dB | 41.5 dB (ff_hot) |
+| The same in mismatch, 20 samples | at least 40 dB | worst sample 43.1 dB | worst sample 40.5 dB at ss_hot |
+| Gain range, stretch | 50 dB, not binding | 46.3 dB | 41.5 dB (ff_hot), missed |
+| Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.61 dB | 0.97 dB (ss_cold) |
+| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 0.72 dB | |
+| -3 dB bandwidth at maximum gain | at least 40 kHz | 76.6 kHz | 49.6 kHz (ss_hot) |
+| THD, 400 mVpp out, maximum gain | at most 1% | 0.65% | 0.83% (ff_hot) |
+| The same at 0.85 V and 0.95 V input common mode | at most 1% | 0.69% | 0.86% (ff_hot, 0.95 V) |
+| The same in mismatch, 20 samples | at most 1% | 6 of 20 over, 0.58% to 1.62%, missed | 15 of 20 over at ss_hot, 0.77% to 2.76%, missed |
+| Output level at which THD is judged | 392 mVpp to 408 mVpp | 400.0 mVpp | 399.99 mVpp to 400.00 mVpp at every corner and sample |
+| THD, 400 mVpp out, VCTRL = 1.2 V (the project's own row) | at most 1% | 0.44% | 2.13% (sf_cold) and 1.18% (ss_cold), missed |
+| THD, 200 mVpp in, minimum gain | at most 1% | 0.43% | 0.97% (sf_cold) |
+| The same at 0.95 V input common mode | at most 1% | 0.49% | 1.05% (sf_cold) and 1.03% (ss_cold), missed |
+| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 20.7 uVrms | 33.8 uVrms (ss_hot) |
+| Output offset at maximum gain, 20 samples | within +/-100 mV | -97.9 mV to +44.0 mV (sigma 37.1 mV) | -130.5 mV to +61.1 mV at ss_hot, missed |
+| Phase margin, first cell's common-mode loop | at least 50 deg | 78.3 deg | 75.6 deg (ss_cold) |
+| Phase margin, second cell's common-mode loop | at least 50 deg | 70.7 deg | 67.3 deg (ff_hot) |
+| Start-up to both common modes within 20 mV of their final values | at most 1000 us | 68.5 us | 72.3 us (ss_hot) |
+| Steady output common-mode error of either cell against vcm | at most 25 mV | 7.2 mV | 34.6 mV (sf_cold, first cell), missed |
+| Supply power, idle | at most 60 uW | 53.1 uW | tt only |
+| Transient gain span, control ramped | at least 40 dB | 46.1 dB | 41.3 dB (ff_hot) |
+| Model against transistors, gain versus control | at most 1 dB | 0.07 dB | 0.17 dB (ss_hot) |
 
-The gate lines are the splitter's outputs and set every triode device's overdrive. In 20 fixed-seed samples at tt their sigma is 8.9 mV to 10.5 mV over vg1n, vg2a and vg2b at both ends of the control range (split bench, run outside CI with `signoff sim signoff/frictiongain.toml split --corner tt --samples 20`), against 29 mV to 42 mV before the splitter's mirrors were resized. A second draw of 20 samples at tt outside CI (`signoff sim signoff/frictiongain.toml gain thd --corner tt --samples 20 --seed 2`) gives a maximum gain of 31.0 dB to 38.0 dB, a range of 45.4 dB to 49.5 dB, an output offset of -52 mV to +72 mV (sigma 34.2 mV) and THD over 1% in 8 of 20 samples (worst 2.46%). The same draw at ss_hot gives 31.6 dB to 38.3 dB, 42.2 dB to 46.2 dB and -79 mV to +102 mV. The offset comes from the two cells' current sources (doc/failures.rst) and stands in signoff/pending on both draws.
+The second cell's output stage was rebuilt for THD at 400 mVpp (doc/failures.rst). Its fold sits on a replica of its cascode at 0.13 V to 0.16 V at every corner, every fold sink is on the common-mode loop with a matched loop diode, the sense pairs are degenerated, and R2 is 24 short devices in series with a partner that is off at maximum gain. THD at maximum gain is now met at every corner without one cell cancelling the other: the first cell gives 0.41% to 0.55% of it and the second cell the rest. In mismatch THD still follows each sample's output offset (sigma 37 mV at tt), which turns R2's cubic term into a second harmonic, and those rows stand in signoff/pending with the offset. The gate lines, the splitter's outputs, move with a sigma of 8.9 mV to 10.5 mV in 20 samples at tt (split bench, run outside CI with `signoff sim signoff/frictiongain.toml split --corner tt --samples 20`, before the output stage was rebuilt). A second draw of samples (`--seed 2`) was not run on the rebuilt output stage.
 
 The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 193.1 um by 118.6 um (22,903 um2). `signoff run signoff/vga_cell_n.toml` ends in `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's decks, an LVS match of its 74 devices, and the first cell's own bandwidth at maximum gain, loaded by the second cell and driven by the real bias generator and splitter, of 796 kHz at tt, 923 kHz at ss_cold and 816 kHz at ff_hot (at least 160 kHz) from its extracted netlist.
 
@@ -56,11 +59,7 @@ The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 193.1 um by 1
 
 ## Release status
 
-`signoff run signoff/frictiongain.toml --release` was run once on this state of the project and ended with
-
-    SIGNOFF FAIL frictiongain (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-
-The failed items are the rows that stand in signoff/pending: THD at maximum gain at ss_hot, in mismatch and at the input common-mode ends, the output offset in mismatch at tt and ss_hot, the output level and common-mode error at sf_cold, THD at minimum gain at sf_cold with 0.95 V input common mode, and the overdrive floors r1_floor, r2a_floor and r2b_floor. THD at maximum gain has five recorded attempts in doc/failures.rst, but a row is taken as out of reach only through the locked limits, which the project does not change, so every one of these rows still stands against a release. `signoff run signoff/vga_cell_n.toml --release` ended with `SIGNOFF PASS vga_cell_n: 6 passed; not applicable: lef, rebuilt, goals`.
+`signoff run signoff/frictiongain.toml --release` was not run on this state of the project. Every row in signoff/pending stands against a release: THD at VCTRL = 1.2 V when cold, THD at maximum gain in mismatch at tt and ss_hot, the output offset in mismatch at ss_hot, THD at minimum gain with 0.95 V input common mode when cold, the first cell's common-mode error at sf_cold, and the overdrive floors r1_floor, r2a_floor and r2b_floor. A row is taken as out of reach only through the locked limits, which the project does not change. The last release run of the first cell's own configuration, before this state, ended with `SIGNOFF PASS vga_cell_n: 6 passed; not applicable: lef, rebuilt, goals`. The first cell's layout has not changed since.
 
 ## Using it
 
@@ -78,7 +77,7 @@ Run the tests of the project's own code:
 
 `make signoff` runs `signoff run` on every configuration in signoff/ at every corner, with the mismatch samples and the planted faults. `make plots` sweeps THD against output level at tt and ss_hot and redraws the datasheet plots from it and the last sign-off run. `make model-records` runs the model at a 1 mV control step at every corner and crossing and in 200 mismatch samples at tt, and writes [doc/model_records.rst](doc/model_records.rst). `make layout` draws the first gain cell into build/layout, and `make layout-plot` redraws its picture.
 
-`make crossings` runs the gain, ac, thd, noise, cmloop, startup and split benches at the crossings of process, supply, temperature and poly that the sign-off corners leave out, and writes the results to [doc/crossings.rst](doc/crossings.rst). Its configuration is kept in crossings/, outside signoff/, so CI does not run it. Set `JOBS` to the number of cores it may use (all of them by default).
+`make crossings` runs the gain, ac, thd, noise, cmloop, startup and split benches at the crossings of process, supply, temperature and poly that the sign-off corners leave out, and writes the results to [doc/crossings.rst](doc/crossings.rst). Its configuration is kept in crossings/, outside signoff/, so CI does not run it. Set `JOBS` to the number of cores it may use (all of them by default). doc/crossings.rst, doc/model_records.rst and the THD level plot were made before the second cell's output stage was rebuilt and have not been regenerated, so their figures are of the design before it.
 
 ## Layout of the repository
 
