@@ -79,6 +79,14 @@ def cubic_thd(gain, cubic, amplitude):
     return 100 * third / first
 
 
+def drive_for_400_mvpp(gain, cubic):
+    drive = 0.2 / gain
+    for _ in range(50):
+        swing = 2 * abs(gain * drive + cubic * drive**3)
+        drive = drive * 0.4 / swing
+    return drive
+
+
 def test_thd_of_a_known_cubic(tmp_path):
     # gain 40 dB at 1.5 V and -8 dB at 0.9 V, with about 2% of third harmonic at each
     cubic, cubic_low = -2.0e6, 3.2
@@ -88,10 +96,7 @@ def test_thd_of_a_known_cubic(tmp_path):
 
     # The deck corrects its drive until the output is 400 mVpp, so solve for that drive
     high = 10 ** (40 / 20)
-    drive = 0.2 / high
-    for _ in range(50):
-        swing = 2 * abs(high * drive + cubic * drive**3)
-        drive = drive * 0.4 / swing
+    drive = drive_for_400_mvpp(high, cubic)
     assert 2 * abs(high * drive + cubic * drive**3) == pytest.approx(0.4, rel=1e-6)
     assert figures["max_gain_out_mvpp"] == pytest.approx(400, rel=0.002)
     assert figures["max_gain_pct"] == pytest.approx(cubic_thd(high, cubic, drive), rel=0.02)
@@ -121,10 +126,7 @@ def test_thd_at_mid_control(tmp_path):
     assert result.returncode == 0
 
     mid = 10 ** (16 / 20)
-    drive = 0.2 / mid
-    for _ in range(50):
-        swing = 2 * abs(mid * drive + cubic_low * drive**3)
-        drive = drive * 0.4 / swing
+    drive = drive_for_400_mvpp(mid, cubic_low)
     assert figures["mid_gain_out_mvpp"] == pytest.approx(400, rel=0.002)
     assert figures["mid_gain_pct"] == pytest.approx(cubic_thd(mid, cubic_low, drive), rel=0.02)
     assert 1 < figures["mid_gain_pct"] < 4
