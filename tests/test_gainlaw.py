@@ -171,7 +171,10 @@ def test_gain_rises_with_control_and_a_swapped_line_makes_it_fall():
     gain_db = gainlaw.chain_gain_db(laws(), blocks(lines, gm=50e-6))
     assert np.all(np.diff(gain_db) > 0)
 
-    swapped = dict(lines, vg1n=falling, vg1nx=falling - 0.3, vg2a=rising, vg2ax=rising - 0.3)
+    # Swap both cells' lines: the second cell's wide partner gives it more range than the
+    # first, so a swap in the first alone still leaves the chain rising
+    swapped = dict(lines, vg1n=falling, vg1nx=falling - 0.3, vg2a=rising, vg2ax=rising - 0.3,
+                   vg2b=rising, vg2bx=rising - 0.4, vg1p=1.5 - falling)
     swapped_db = gainlaw.chain_gain_db(laws(), blocks(swapped, gm=50e-6))
     assert swapped_db[-1] < swapped_db[0]
 

@@ -22,6 +22,6 @@ xcell2 cell2
 vr2m r2m 0 0.41
 .ends
 .subckt cell2
-vr2m1 r2m1 0 0.39
+vr2m1 r2m[12] 0 0.39
 vr1m r1m 0 1.35
 .ends
