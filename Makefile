@@ -1,7 +1,7 @@
 # frictiongain build
 
-LEAVES := bias_gen ctrl_split vga_cell_n vga_cell_p
-BENCHES := gain ac thd noise cmloop startup power function split model
+LEAVES := bias_gen ctrl_split dc_servo vga_cell_n vga_cell_p
+BENCHES := gain ac thd noise cmloop startup power function split servo model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PDK_ROOT ?= /opt/pdk

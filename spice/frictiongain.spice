@@ -13,6 +13,10 @@ xcell1 VDD VSS INP INN o1p o1n vg1n vg1nx vg2a vg2ax vcm vbn vbp cm1_out cm1_ctl
 xcell2 VDD VSS o1p o1n OUTP OUTN vg1p vg2b vg2bx vcm vbp vbpc cm2_out cm2_ctl
 + vga_cell_p
 
+* Output offset servos, one around each cell
+xservo1 VDD VSS o1p o1n o1p o1n vcm vbp vbn dc_servo
+xservo2 VDD VSS OUTP OUTN OUTP OUTN vcm vbp vbn dc_servo
+
 * Estimated wire loads between blocks
 * Bias and gate lines run about 150 um at 0.15 fF/um, the inter-cell pair about 50 um.
 Cw_vbn vbn VSS 25f
