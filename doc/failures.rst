@@ -95,8 +95,8 @@ Long PMOS copies short of their diode
     The first resize moved every line down by 40 mV to 110 mV and cut the range at ff_hot to 38.6 dB. An L=20 PMOS copy at 0.27 V of source-drain voltage carries 3.2% less than its diode at 1.17 V (0.8% at L=8), and the fold sources sit at 0.27 V, so the fold lost twice that. The vbpr diode now sits under a cascode at vbpc, the same as the fold sources, so both see the same drain voltage. The partner-offset sources then sit 0.3 V to 0.5 V higher than the cascoded diode and carry about 3% more, so they are drawn 4% narrower (W=9.6). The steering resistor went from 480 kohm to 456 kohm to give back the swing. Every line is now within 15 mV of its level before the resize at all five corners (split bench).
 
 
-Output offset sigma above 25 mV (open)
-    With the gate lines fixed the output offset at maximum gain still has a sigma of 36.5 mV on the CI's draw at tt (-129 mV to +37 mV) and 34.2 mV on a second draw (seed 2), against a target of 25 mV that leaves the +/-100 mV row four sigma. A budget of all 230 devices of the chain at VCTRL = 1.5 V and tt, each with a 1 mV source in series with its gate and the kit's threshold sigma, gives 34.2 mV: 29.0 mV from the first cell (5.9 mV at its own output, times the second cell's gain), 18.2 mV from the second cell, and nothing from the splitter or the bias generator. In the first cell about thirty devices give 4.7 mV to 5.4 mV each (tails, folding sources, fixed and controlled sinks). In the second cell the controlled folding sinks MSA and MSB (W=2 L=8) give 6.6 mV each, the output sources MPA and MPB (W=4 L=8) 6.1 mV each and the tail units 4.6 mV each. Longer output sources and tails in the second cell were tried once before and moved THD at maximum gain (long current sources in the second cell moved THD, above), and the first cell is drawn, so neither was changed here. The row stands in signoff/pending.
+Output offset sigma above 25 mV
+    With the gate lines fixed the output offset at maximum gain still has a sigma of 36.5 mV on the CI's draw at tt (-129 mV to +37 mV) and 34.2 mV on a second draw (seed 2), against a target of 25 mV that leaves the +/-100 mV row four sigma. A budget of all 230 devices of the chain at VCTRL = 1.5 V and tt, each with a 1 mV source in series with its gate and the kit's threshold sigma, gives 34.2 mV: 29.0 mV from the first cell (5.9 mV at its own output, times the second cell's gain), 18.2 mV from the second cell, and nothing from the splitter or the bias generator. In the first cell about thirty devices give 4.7 mV to 5.4 mV each (tails, folding sources, fixed and controlled sinks). In the second cell the controlled folding sinks MSA and MSB (W=2 L=8) give 6.6 mV each, the output sources MPA and MPB (W=4 L=8) 6.1 mV each and the tail units 4.6 mV each. Longer output sources and tails in the second cell were tried once before and moved THD at maximum gain (long current sources in the second cell moved THD, above), and the first cell is drawn, so neither was changed here. The output offset servos (below) took it out.
 
 Fold cascode out of saturation when hot
     The second cell's fold cascodes took vbnc from the bias generator, a stack of long diodes whose voltage hardly moves with temperature, while the cascode's own gate-source voltage falls when hot. The fold node sat at 0.19 V at tt, 0.24 V at ss_hot and ff_hot and 0.16 V at ss_cold, so at ss_hot the cascode kept 73 mV at the output's negative peak and left saturation once a cycle. A source in series with vbnc in a scratch copy moved THD at ss_hot from 2.1% at 0 V to 0.64% at -80 mV, but raised it at tt and ss_cold through the common-mode error of the next entry. The cascodes are now 8/2 in weak inversion on a local line vcas: a vbp unit runs into a diode-connected copy of the cascode standing on a 290 kohm poly resistor (MPV, MTV, RV), so the fold sits at the resistor's drop, 0.13 V to 0.16 V over the five corners, and the cascode keeps 0.14 V at the negative peak at ss_hot. Lower than that the sinks leave saturation and the gain falls (46 dB to 34 dB of chain gain at tt as the fold went from 0.135 V to 0.094 V).
@@ -122,5 +122,23 @@ Attempts on the second cell that were not kept
 THD at 400 mVpp and VCTRL = 1.2 V when cold (open)
     An AGC loop holds the output at its set level at every gain, so THD is also judged at 400 mVpp with VCTRL = 1.2 V (rows thd_mid_gain and thd_mid_level). It is 0.44% at tt but 1.18% at ss_cold and 2.13% at sf_cold (scratch run of the thd bench with the first cell extracted). At that control the second cell's gain is only about 2, so the first cell's output swings 190 mVpp, and at sf_cold that output alone carries 1.24% of third harmonic. The second cell adds about 1%. Its partner carries under 0.5 nA there against 224 nA in the main chain, so it is not the cause. A DC sweep at sf_cold puts 11.7% of incremental gain loss at the peak in the first cell and 7.6% in the second, where one half of R1p falls from 0.151 V to 0.107 V of overdrive with 43 mV across it. Which of the first cell's devices gives its part was not separated. The row stands in signoff/pending.
 
-THD in mismatch follows the output offset (open)
-    The CI's twenty samples give THD at maximum gain of 0.58% to 1.62% at tt, 6 of them over 1%, and 0.77% to 2.76% at ss_hot, 15 of them over 1%. In a scratch run of an earlier step of the rebuild the samples that missed carried a second harmonic that the nominal design does not have, 1.36% in the worst, whose output offset was -83 mV. With 94 mV of output offset put in at the input, THD at maximum gain is 2.21% at ss_hot and 2.27% at ff_hot (design review of the second cell's output stage, P3). An offset across R2 turns its cubic term into a second harmonic of about six times the third harmonic times the offset over the peak swing. The output offset has a sigma of 37 mV at tt on the CI's draw, and most of it comes from the two cells' current sources (Output offset sigma above 25 mV, above). The rows thd_max_gain_mismatch and thd_max_gain_mismatch_ss_hot stand in signoff/pending until the offset is reduced.
+THD in mismatch follows the output offset
+    The CI's twenty samples give THD at maximum gain of 0.58% to 1.62% at tt, 6 of them over 1%, and 0.77% to 2.76% at ss_hot, 15 of them over 1%. In a scratch run of an earlier step of the rebuild the samples that missed carried a second harmonic that the nominal design does not have, 1.36% in the worst, whose output offset was -83 mV. With 94 mV of output offset put in at the input, THD at maximum gain is 2.21% at ss_hot and 2.27% at ff_hot (design review of the second cell's output stage, P3). An offset across R2 turns its cubic term into a second harmonic of about six times the third harmonic times the offset over the peak swing. The output offset has a sigma of 37 mV at tt on the CI's draw, and most of it comes from the two cells' current sources (Output offset sigma above 25 mV, above). With the output offset servos (below) the CI's draw gives 0.51% to 0.97% at tt, none over 1%, and 0.73% to 1.06% at ss_hot, one over 1% (thd bench, 20 samples, first cell extracted). The sample that misses at ss_hot carries 1.01% of third harmonic and 0.31% of second, so what is left is the third harmonic of the two R2 elements, whose overdrive floors move with the gate lines in mismatch (rows r2a_floor and r2b_floor stand in signoff/pending). thd_max_gain_mismatch_ss_hot stays in signoff/pending with that figure.
+
+Output offset servos
+    The output offset in mismatch came from about thirty current sources in each cell (output offset sigma above 25 mV, above), so each cell now has a slow servo (xschem/dc_servo.sch). A PMOS pair senses the cell's outputs, a mirror chain integrates its difference on 36 pF, and a degenerated PMOS pair returns a correcting current of up to 41 nA a side into the same outputs, which equal NMOS sinks balance in common mode. One servo around the whole chain, sensing the output and correcting at the first cell, held the output but left the first cell's output at minus the second cell's input offset, up to 12 mV in a sample. An offset across the first cell's R2 turns its cubic term into second harmonic, about 0.06% per mV, and in scratch runs with ideal servos at ss_hot only nulling both cells' outputs brought the second harmonic under 0.1%. The chain with both servos has its high-pass corner at 0.44 Hz (ss_cold) to 0.77 Hz (ff_hot), its gain at 10 Hz is within 0.07 dB of its gain at 1 kHz, and it settles from power-up within 1.7 s (servo bench at five corners). On the CI's draw the output offset at maximum gain is -1.7 mV to +7.2 mV at tt (sigma 2.0 mV), -0.4 mV to +8.4 mV at ss_hot and -0.5 mV to +8.0 mV at ff_hot, and on a second draw at tt (seed 2) -3.4 mV to +4.5 mV (sigma 2.1 mV), against -130 mV to +61 mV before (gain bench, 20 samples, first cell extracted).
+
+Servo offset as large as the offset it removes
+    The first servo divided its sense current by about 300 through small ratio mirrors (7/1 diodes against 0.5/10 and 1/20 copies) to keep the integrator current near 30 pA. In weak inversion every mirror's threshold mismatch refers to the input one for one, so the servo's own input offset had a sigma of 7.2 mV (a standalone scratch deck, 20 samples at tt), as large as the first cell's own output offset. The first servo held the first cell's output at that offset, the second cell multiplied it by about five, and in one sample the second servo ran out of range with 44 mV at the output. The sense pair is now 16/4, its loads 48/4, and every later mirror device a stack of long W=1 L=20 devices (three a side in the division, four in each mirror), with the division all in the first step. The servo's input offset fell to 1.7 mV sigma in the same scratch deck.
+
+Junction leakage at the integrator node when hot
+    A first resize used stacks of W=16 devices in the mirrors. At ff_hot their drain junctions leaked about 20 pA into the nodes that carry the integrator's 20 pA, and the output settled 7.9 mV off (servo bench, scratch copy). Narrow W=1 stacks keep the drains small, and the output now settles within 2.5 mV of zero at every corner with 1 mV of input offset (servo bench, 2.4 mV at ss_hot). The kit's pfet_01v8 card models no gate leakage, so the correcting pair's gate on the integrator node adds nothing in simulation. At 4 nm of oxide and about 0.4 V, its gate leakage is estimated to be far below the junction leakage.
+
+Correcting tails short of their diode
+    The correcting pair's tails copied a diode-connected MJD at about 1 V of source-drain voltage while they sat at 0.27 V, and at ss_cold they carried 37.5 nA against 41.2 nA in the sinks. The 3.7 nA a side of common-mode current lowered the first cell's output common mode, and its gain is steep in that current (10 nA a side moved it by 1.4 dB in a scratch run). A PMOS MJR of the correcting pair's size now holds MJD at the tails' own drain voltage, and the tails and sinks agree within 0.2 nA at ss_cold.
+
+Servo tails out of saturation at 1.62 V cold
+    The sense pair's and the correcting pair's n-wells sat on VDD, so body effect raised their threshold at ss_cold to about 1.2 V. The sense tail kept 0.195 V across its three devices, and with the integrator node at the top of its range the correcting tail MJTA had 1 mV of saturation margin. Both pairs and MJR now have their n-wells on their sources. MJTA's margin at ss_cold rose to 172 mV and the sense tail's current to 23.4 nA (scratch operating point, nominal devices).
+
+Output offset under a full-scale signal
+    At 400 mVpp out the second servo's sense pair limits, so the servo nulls the balance of the waveform rather than its mean. A scratch run at tt with C1 cut to one unit (1.8 pF, so that the loop settles within the run) moved the output offset from 0.67 mV to 1.56 mV and the first cell's output from 0.58 mV to 0.62 mV after 200 ms at 387 mVpp. The thd bench starts every run from the operating point and does not see this shift, which is about 1 mV and was left as it is.
