@@ -318,3 +318,98 @@ These cases were found on the design before the second cell's output stage was r
      - moderate
      - R1p is wider and R2 shorter, so the second cell keeps its gain with a shorter R2. The bandwidth at ss_hot is 49 kHz.
      - row bandwidth at every corner
+
+Review of offset and range on every die
+---------------------------------------
+
+The resized splitter was run with ``signoff sim`` in the CI's 20 samples at tt, ss_hot and ff_hot and on a second draw, with the first cell extracted, and a scratch deck printed each cell's output offset and gain in the same samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - O1
+     - ff_hot is the corner where the range (41.6 dB) and the maximum gain (31.3 dB) are least on nominal devices, and it had no mismatch row. The CI's draw there gave 38.9 dB to 42.8 dB of range, 3 of 20 under 40 dB.
+     - serious
+     - The twins range_mismatch_ff_hot, gain_max_mismatch_ff_hot and offset_max_gain_ff_hot run in CI. The range is not yet raised: the CI's draw now gives 39.2 dB to 42.8 dB, 2 of 20 under 40 dB, and a second draw (seed 2) 40.3 dB to 43.0 dB. The first cell has 4.3 dB less range at ff_hot than at tt, 2.5 dB of it at maximum gain and 1.8 dB at minimum, because its R2 and R1 floors are highest there (scratch AC run of each cell). range_mismatch_ff_hot stands in signoff/pending.
+     - rows range_mismatch_ff_hot and gain_max_mismatch_ff_hot
+   * - O2
+     - offset_max_gain went back into signoff/pending after a new draw gave -129 mV in one sample. Its sigma of 30 mV to 39 mV against +/-100 mV was never a margin.
+     - serious
+     - An output offset servo around each cell (doc/failures.rst, output offset servos). The output offset at maximum gain is -1.7 mV to +7.2 mV at tt on the CI's draw (sigma 2.0 mV) and -3.4 mV to +4.5 mV on a second draw (seed 2, sigma 2.1 mV), and within +/-8.5 mV at ss_hot and ff_hot. offset_max_gain and offset_max_gain_ss_hot are met and out of signoff/pending.
+     - rows offset_max_gain, offset_max_gain_ss_hot and offset_max_gain_ff_hot
+   * - O3
+     - Most of the offset is the first cell's: its own output offset had a sigma of 7.1 mV, and the second cell's gain of 4.8 took it to about 34 mV at the output.
+     - serious
+     - The servos were chosen over larger current sources in the first cell. By the budget in doc/failures.rst about thirty sources in the first cell give 4.7 mV to 5.4 mV each, so halving the output sigma by area alone would need about four times the gate area in all of them, in a cell that is drawn and whose noise and bandwidth rest on those sources. Each servo adds its own input offset of 1.7 mV sigma (standalone scratch deck, 20 samples), two 36 pF capacitors and 0.54 uW, and leaves the noise at 20.8 uVrms at tt. The servos sit outside the drawn cell, so its layout did not change.
+     - rows offset_max_gain and its twins, servo_low_frequency, servo_corner and servo_settling
+   * - O4
+     - THD at maximum gain in mismatch was over 1% in 14 of 20 samples at tt (worst 6.45%) and 9 of 20 on another draw.
+     - moderate
+     - With the servos: 0.51% to 0.97% at tt on the CI's draw and 0.51% to 0.96% on the second draw (seed 2), none over 1%, and 0.73% to 1.06% at ss_hot, one over 1% (thd bench, 20 samples).
+     - rows thd_max_gain_mismatch and thd_max_gain_mismatch_ss_hot
+   * - O5
+     - The gate lines still carry about 10 mV of sigma, which the first cell's R2 at its floor turns into 1.41 dB of maximum-gain sigma.
+     - moderate
+     - Not fixed. The chain's maximum-gain sigma at tt is 2.05 dB on the CI's draw and 2.01 dB on the second draw, against a target of 1.5 dB. Degenerated unit mirrors and fewer copy stages in the splitter (S1 above) remain the next step.
+     - the gain bench's max_db figure in mismatch
+
+Review of the output offset servos
+----------------------------------
+
+The first cut of the servos (one sense pair of 8/2, mirrors dividing by about 300 through 7/1, 1/20 and 0.5/10 devices, 22 nA of range) was read against the specification and the plan and worked through at the worst corners with scratch operating points, 1 mV sensitivities, 20-seed operating points at tt and ss_cold, long transients with C1 scaled down, and the thd, cmloop, ac and noise benches. The servos were rebuilt against S1 to S5. Figures in the fix column are from the rebuilt servos.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - The servo's own input offset had a sigma of 6.9 mV to 9.6 mV by budget, from the mirror stages in weak inversion. The first servo held the first cell's output at it and the second cell multiplied it by 4 to 5, so the second servo needed 21 nA sigma at tt against about 22 nA of range. Seed 16 railed it at tt with 44 mV at the output, and two seeds at ss_cold did the same. THD in mismatch still missed in 6 of 20 samples at tt, three of them with under 4 mV at the output and 8 mV to 10 mV at the first cell's output.
+     - serious
+     - Sense pair 16/4, loads 48/4, the whole division in the first step and every later mirror a stack of W=1 L=20 devices: 1.7 mV sigma. The range is +/-41 nA. A single servo from the output into the first cell was not taken, because it leaves the first cell's output at the second cell's input offset (doc/failures.rst, output offset servos).
+     - rows offset_max_gain and its twins, thd_max_gain_mismatch and its ss_hot twin
+   * - V2
+     - Under 400 mVpp the limiting sense pair nulls the waveform's balance, not its mean: 2.8 mV moved to 5.1 mV nominal, and 10.9 mV to 18.7 mV with one sigma in the second servo. The thd bench starts from the operating point and cannot see it.
+     - moderate
+     - With the rebuilt servo a scratch run with C1 at one unit moved the output from 0.67 mV to 1.56 mV at tt. No bench row covers it. A large-signal figure in the servo bench would need a bench-only capacitor value and was not added.
+     - scratch run recorded in doc/failures.rst (output offset under a full-scale signal)
+   * - V3
+     - Each servo was a leaky integrator with a DC loop gain of 5 to 14, leaving 2.8 mV at tt and 7.0 mV at ss_hot on nominal devices, from uneven paths, unequal drain voltages in matched pairs and the low currents at vc.
+     - moderate
+     - The long stacks raise the integrator's output resistance. With 1 mV of input offset at tt the output moves by 0.06 mV against about 48 mV without the servos (scratch operating points), and the nominal output with 1 mV of input offset settles at 0.65 mV at tt and 2.4 mV at ss_hot. The two paths still differ by the turn-round mirror.
+     - row servo_settling and the servo bench's final_mv figure
+   * - V4
+     - The sense tail had 0.195 V across its three devices at ss_cold, and MJTA left saturation at ss_cold and sf_cold with vc at the top of its range.
+     - moderate
+     - The sense pair, the correcting pair and MJR have their n-wells on their sources. MJTA keeps 172 mV of margin at ss_cold on nominal devices. The sense tail still sits at the edge of saturation at ss_cold, which moves only the servo's speed.
+     - row servo_settling at ss_cold and sf_cold
+   * - V5
+     - 1 pA into vc moved the output 4.2 mV at ss_hot, and the kit's pfet_01v8 card models no gate leakage.
+     - moderate
+     - The mirrors are narrow (W=1), so their drains leak little, and the servo bench settles within 2.5 mV of zero at every corner with 1 mV of input offset. Gate leakage stays outside every run, as the kit has no model for it.
+     - servo bench at five corners
+   * - V6
+     - After a 10 mV input step held for 0.5 s, the output recovered slowly through the two cascaded high-pass loops: 51 mV after 1 s at ss_hot, and a 14.7 mV undershoot at tt. The AC response showed no peaking.
+     - minor
+     - Kept, and stated in the datasheet. The gain at 10 Hz is within 0.07 dB of the gain at 1 kHz at every corner with the rebuilt servos.
+     - row servo_low_frequency
+   * - V7
+     - The two capacitors take 36,000 um2 of MIM, about 1.6 times the drawn first cell, and are not drawn.
+     - minor
+     - Kept. The capacitors set the corner under 1 Hz at ff_hot with the correcting range the cells need. The servos are not laid out yet.
+     - none
+   * - V8
+     - The datasheet's netlist list, block diagram and results, signoff/pending and this review did not carry the servos.
+     - minor
+     - Updated with the rebuilt servos.
+     - none

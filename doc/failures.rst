@@ -142,3 +142,6 @@ Servo tails out of saturation at 1.62 V cold
 
 Output offset under a full-scale signal
     At 400 mVpp out the second servo's sense pair limits, so the servo nulls the balance of the waveform rather than its mean. A scratch run at tt with C1 cut to one unit (1.8 pF, so that the loop settles within the run) moved the output offset from 0.67 mV to 1.56 mV and the first cell's output from 0.58 mV to 0.62 mV after 200 ms at 387 mVpp. The thd bench starts every run from the operating point and does not see this shift, which is about 1 mV and was left as it is.
+
+Model 0.54 dB above the transistors with the servos
+    The model bench takes the gate lines and each element's source potential from a transient in which VCTRL ramps over 12 ms, far quicker than the servos. At maximum gain the servos still held the correction of minimum gain, the output carried 21.8 mV of offset, and the bench took the second cell's R2 source from OUTP alone, so R2's gates were 10.9 mV low and the model read 0.54 dB high at tt. R2 is symmetric between the outputs, so its source potential is now their midpoint, and the model agrees within 0.06 dB at tt (model bench).
