@@ -125,7 +125,8 @@ PLOTS_OUT ?= build/signoff/plots
 
 plots: views plot-tools
 	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) thd_levels --corner tt,ss_hot --samples 0 -j 2 --out $(PLOTS_OUT)
-	$(PYTHON) scripts/plot_datasheet.py build/signoff/frictiongain $(PLOTS_OUT) doc/img
+	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) thd_gain --corner tt,sf_cold --samples 0 -j 2 --out $(PLOTS_OUT)/agc
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/frictiongain $(PLOTS_OUT) $(PLOTS_OUT)/agc doc/img
 
 clean:
 	rm -rf build

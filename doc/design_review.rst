@@ -336,7 +336,7 @@ The resized splitter was run with ``signoff sim`` in the CI's 20 samples at tt, 
    * - O1
      - ff_hot is the corner where the range (41.6 dB) and the maximum gain (31.3 dB) are least on nominal devices, and it had no mismatch row. The CI's draw there gave 38.9 dB to 42.8 dB of range, 3 of 20 under 40 dB.
      - serious
-     - The twins range_mismatch_ff_hot, gain_max_mismatch_ff_hot and offset_max_gain_ff_hot run in CI. The range is not yet raised: the CI's draw now gives 39.2 dB to 42.8 dB, 2 of 20 under 40 dB, and a second draw (seed 2) 40.3 dB to 43.0 dB. The first cell has 4.3 dB less range at ff_hot than at tt, 2.5 dB of it at maximum gain and 1.8 dB at minimum, because its R2 and R1 floors are highest there (scratch AC run of each cell). range_mismatch_ff_hot stands in signoff/pending.
+     - The twins range_mismatch_ff_hot, gain_max_mismatch_ff_hot and offset_max_gain_ff_hot run in CI. The range is not yet raised: the CI's draw now gives 39.2 dB to 42.8 dB, 2 of 20 under 40 dB, and a second draw (seed 2) 40.3 dB to 43.0 dB. The first cell has 4.3 dB less range at ff_hot than at tt, 2.5 dB of it at maximum gain and 1.8 dB at minimum, because its R2 and R1 floors are highest there (scratch AC run of each cell). By the corners and crossings, temperature takes most of it (48.0 dB at ss_cold, 43.8 dB at ss_hot), fast devices about 1.6 dB and low poly about 0.7 dB, and the supply none (42.2 dB at ff and 105 C at both 1.62 V and 1.98 V) (doc/failures.rst, range at ff_hot). A flatter temperature course of the floors needs the lines centred again and was not done. range_mismatch_ff_hot stands in signoff/pending.
      - rows range_mismatch_ff_hot and gain_max_mismatch_ff_hot
    * - O2
      - offset_max_gain went back into signoff/pending after a new draw gave -129 mV in one sample. Its sigma of 30 mV to 39 mV against +/-100 mV was never a margin.

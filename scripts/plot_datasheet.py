@@ -12,6 +12,8 @@ import gainfit
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 LAW_CORNERS = ["tt", "ss_cold", "ff_hot"]
 SPREAD_CORNERS = ["tt", "ss_hot"]
+SERVO_CORNERS = ["tt", "ss_hot", "ff_hot"]
+AGC_CORNERS = ["tt", "sf_cold"]
 SOURCE = "first cell extracted"
 
 
@@ -40,12 +42,12 @@ def window_fit(vctrl, gain):
     return inside, residual
 
 
-def main(run, extra, out):
+def main(run, extra, agc, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    run, extra, out = Path(run), Path(extra), Path(out)
+    run, extra, agc, out = Path(run), Path(extra), Path(agc), Path(out)
     out.mkdir(parents=True, exist_ok=True)
     spec = run / "spec"
     curves = {corner: read_columns(spec / "model" / corner / "model_curve.txt",
@@ -116,8 +118,30 @@ def main(run, extra, out):
     save(figure, axis, "differential output (mVpp)", "THD at 1 kHz (%)",
          f"THD at maximum gain against output level, {SOURCE}", "thd_levels.png")
 
+    # Draw the low-frequency response with both offset servos closed
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner in SERVO_CORNERS:
+        frequency, gain = read_columns(spec / "servo" / corner / "response_low.txt",
+                                       ["frequency", "gain_db"])
+        axis.semilogx(frequency, gain, label=corner)
+    axis.axvline(1.0, color="k", linestyle=":", linewidth=0.8)
+    axis.axvline(10.0, color="k", linestyle=":", linewidth=0.8)
+    save(figure, axis, "frequency (Hz)", "differential gain (dB)",
+         f"Low-frequency response at maximum gain, both servos closed, {SOURCE}",
+         "servo_response.png")
+
+    # Draw THD against gain at 400 mVpp out, as an AGC loop holds it
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner in AGC_CORNERS:
+        gain, thd = read_columns(agc / "spec" / "thd_gain" / corner / "thd_gain.txt",
+                                 ["gain_db", "thd_pct"])
+        axis.semilogy(gain, thd, marker="o", label=corner)
+    axis.axhline(1.0, color="k", linestyle=":", linewidth=0.8)
+    save(figure, axis, "gain at 1 kHz (dB)", "THD at 1 kHz (%)",
+         f"THD at 400 mVpp out against gain, {SOURCE}", "thd_gain.png")
+
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_datasheet.py RUN_FOLDER LEVELS_RUN_FOLDER OUTPUT_FOLDER")
+    if len(sys.argv) != 5:
+        sys.exit("usage: plot_datasheet.py RUN_FOLDER LEVELS_RUN_FOLDER AGC_RUN_FOLDER OUTPUT_FOLDER")
     main(*sys.argv[1:])

@@ -1,6 +1,6 @@
 # frictiongain
 
-frictiongain is a microwatt variable-gain amplifier for the vibration channel of a condition-monitoring chip, in SKY130 with nfet_01v8 and pfet_01v8 devices and the kit's poly resistors. One control pin, VCTRL, sets the gain over more than 40 dB in dB-linear fashion. Two folded-cascode gain cells are cascaded, each with triode-MOS degeneration R1 and a triode-MOS load R2 driven by opposite control voltages, so that each cell follows gain = 2R2/(R1 + 2/gm). A control splitter turns VCTRL into the gate lines, and a bias generator runs everything from a 1 uA bench current.
+frictiongain is a microwatt variable-gain amplifier for the vibration channel of a condition-monitoring chip, in SKY130 with nfet_01v8 and pfet_01v8 devices and the kit's poly resistors. One control pin, VCTRL, sets the gain over more than 40 dB in dB-linear fashion. Two folded-cascode gain cells are cascaded, each with triode-MOS degeneration R1 and a triode-MOS load R2 driven by opposite control voltages, so that each cell follows gain = 2R2/(R1 + 2/gm). A control splitter turns VCTRL into the gate lines, and a bias generator runs everything from a 1 uA bench current. A slow servo around each cell nulls that cell's output offset, so the chain is a high-pass with its corner under 1 Hz.
 
 ```
           VREF    VCTRL                          IBIAS   VREF
@@ -14,8 +14,12 @@ INP/INN  +-v-----v-----v-+     |    |    |
 -------->|  vga_cell_n   |     +----v----v----+      OUTP/OUTN
          |  NMOS input   |----->  vga_cell_p  |------------------> 2 pF each side
          +---------------+ o1p  |  PMOS input |
-          own CMFB         o1n  +-------------+
-                                  own CMFB
+          own CMFB   |  |  o1n  +-------------+
+                     |  |         own CMFB  |  |
+                  +--v--v--+              +--v--v--+
+                  |dc_servo|              |dc_servo|
+                  +--------+              +--------+
+           senses and corrects o1     senses and corrects OUTP/OUTN
 ```
 
 Each NMOS triode element is a main device and a partner device whose gate sits about 0.26 V lower (about 0.34 V lower for the second cell's R2, so that its partner is off at maximum gain), which stretches the conductance range without more overdrive. The PMOS R1p has no partner. Every gate line is centred on a replica of its device and driven by a mirrored copy of the steered current into a poly resistor, with all splitter currents referred to a poly resistor so that each line's offset is a resistor ratio. A Python model of the gain law (scripts/gainlaw.py) takes its parameters from block simulations at each corner and agrees with the transistors within 0.10 dB. The [datasheet](doc/datasheet.rst) gives the ports, the gain law, the model and the curves, and xschem/frictiongain.sym places the amplifier in a schematic of your own.
@@ -83,7 +87,7 @@ Run the tests of the project's own code:
 
 | Path | Contents |
 |---|---|
-| xschem/ | the four leaf schematics (bias_gen, ctrl_split, vga_cell_n, vga_cell_p) and the top-level symbol |
+| xschem/ | the five leaf schematics (bias_gen, ctrl_split, dc_servo, vga_cell_n, vga_cell_p) and the top-level symbol |
 | layout/vga_cell_n.tcl | the Magic script that draws the first gain cell |
 | spice/frictiongain.spice | the top level in SPICE, with wire loads between blocks |
 | benches/ | ngspice testbenches, one per figure group |
