@@ -2,6 +2,7 @@
 .include ../build/netlist/bias_gen.spice
 .include ../build/netlist/ctrl_split.spice
 .include ../build/netlist/vga_cell_p.spice
+.include ../build/netlist/dc_servo.spice
 
 vdd vdd 0 {vdd}
 vref vref 0 1.2
@@ -25,6 +26,8 @@ rinn inn_s inn 1k
 * First cell with its common-mode loop closed, loaded by the second cell
 xdut vdd 0 inp inn o1p o1n vg1n vg1nx vg2a vg2ax vcm vbn vbp cm1 cm1 r1cm vga_cell_n
 xload vdd 0 o1p o1n outp outn vg1p vg2b vg2bx vcm vbp vbpc cm2 cm2 vga_cell_p
+* the cell's own offset servo loads o1p and o1n with its sense gates and correcting drains
+xservo1 vdd 0 o1p o1n o1p o1n vcm vbp vbn dc_servo
 cload_p outp 0 2p
 cload_n outn 0 2p
 

@@ -1,7 +1,7 @@
 frictiongain datasheet
 ======================
 
-frictiongain amplifies a differential vibration signal with a gain set by one control voltage, VCTRL. The gain in dB rises linearly with VCTRL, from about -13 dB at 0.9 V to about +34 dB at 1.5 V at tt, and the whole chain draws 50 uW. Two slow servos null each cell's output offset, so the chain passes no DC: its high-pass corner sits under 1 Hz and 10 Hz is untouched. It runs from 1.62 V to 1.98 V at -40 C to 105 C. It is built in SKY130 from nfet_01v8 and pfet_01v8 devices and the kit's res_high_po resistors.
+frictiongain amplifies a differential vibration signal with a gain set by one control voltage, VCTRL. The gain in dB rises linearly with VCTRL, from about -13 dB at 0.9 V to about +34 dB at 1.5 V at tt, and the whole chain draws 54 uW. Two slow servos null each cell's output offset, so the chain passes no DC: its high-pass corner sits under 1 Hz and 10 Hz is untouched. It runs from 1.62 V to 1.98 V at -40 C to 105 C. It is built in SKY130 from nfet_01v8 and pfet_01v8 devices, the kit's res_high_po and res_xhigh_po resistors and its MIM capacitors.
 
 Two folded-cascode gain cells are cascaded. In each cell a triode MOS device R1 degenerates the input pair and a triode MOS device R2 loads the outputs, and the two are driven by opposite control lines. A control splitter turns VCTRL into the gate lines, and a bias generator runs every block from a 1 uA bench current. An offset servo around each cell senses the cell's outputs, integrates their difference on 36 pF and returns a small correcting current into the same outputs.
 
@@ -28,7 +28,7 @@ Two folded-cascode gain cells are cascaded. In each cell a triode MOS device R1 
 Where the figures come from
 ---------------------------
 
-Unless a figure says otherwise, it comes from ``signoff run signoff/frictiongain.toml`` (the CI run of this release, which ``make signoff`` repeats). In that run the first cell, vga_cell_n, is simulated from its extracted layout (capacitance only), and bias_gen, ctrl_split and vga_cell_p from their schematics with estimated wire loads. Those figures are marked *extracted* below. Figures marked *model* come from the gain-law model, which the same run evaluates in its model bench. The layout figures come from ``signoff run signoff/vga_cell_n.toml``. Longer records through the model are in doc/model_records.rst (``make model-records``), and the crossings of the specified ranges are in doc/crossings.rst (``make crossings``).
+Unless a figure says otherwise, it comes from ``signoff run signoff/frictiongain.toml`` (the CI run of this release, which ``make signoff`` repeats). In that run the first cell, vga_cell_n, is simulated from its extracted layout (capacitance only), and bias_gen, ctrl_split, dc_servo and vga_cell_p from their schematics with estimated wire loads. Those figures are marked *extracted* below. Figures marked *model* come from the gain-law model, which the same run evaluates in its model bench. The layout figures come from ``signoff run signoff/vga_cell_n.toml``. Longer records through the model are in doc/model_records.rst (``make model-records``), and the crossings of the specified ranges are in doc/crossings.rst (``make crossings``).
 
 Ports
 -----
@@ -36,7 +36,7 @@ Ports
 ============ ========= =============================================== ==================================================
 Port         Direction Level                                           Limits and notes
 ============ ========= =============================================== ==================================================
-VDD, VSS     supply    1.62 V to 1.98 V, 0 V                           50.0 uW at 1.8 V, tt (at most 60 uW)
+VDD, VSS     supply    1.62 V to 1.98 V, 0 V                           53.7 uW at 1.8 V, tt (at most 60 uW)
 INP, INN     input     common mode 0.9 V, +/-50 mV                     up to 200 mVpp differential at minimum gain,
                                                                        DC-coupled; the benches drive them through 1 kohm
 OUTP, OUTN   output    common mode 0.40 V (vcm), within 25 mV          400 mVpp differential at maximum gain;
@@ -98,20 +98,20 @@ The input-referred noise of the model sums, for each cell, R1's thermal noise ti
 ============================================ ======= ======= ======== ======= ======= =======
 Figure                                       Source  tt      ss_cold  ss_hot  ff_hot  sf_cold
 ============================================ ======= ======= ======== ======= ======= =======
-Largest gain difference, row model_agreement model   0.056   0.102    0.046   0.027   0.059
-Gain at maximum control (dB)                 model   34.63   37.31    35.29   31.27   33.46
-                                             extr.   34.57   37.21    35.33   31.27   33.40
-Gain range (dB)                              model   47.34   48.55    44.29   41.62   47.51
-                                             extr.   47.27   48.43    44.29   41.60   47.43
-Deviation from the dB-linear fit (dB)        model   0.575   0.852    0.784   0.948   0.614
-                                             extr.   0.572   0.861    0.781   0.945   0.630
-Input noise, 10 Hz to 20 kHz (uVrms)         model   20.89   16.82    34.10   27.62   16.45
-                                             extr.   20.80   16.78    33.95   27.48   16.39
+Largest gain difference, row model_agreement model   0.062   0.147    0.135   0.060   0.095
+Gain at maximum control (dB)                 model   33.72   35.91    34.07   30.19   31.87
+                                             extr.   33.66   35.76    34.07   30.21   31.78
+Gain range (dB)                              model   46.33   48.18    43.65   41.40   46.67
+                                             extr.   46.32   47.98    43.79   41.49   46.55
+Deviation from the dB-linear fit (dB)        model   0.634   0.956    0.759   0.714   0.719
+                                             extr.   0.614   0.969    0.727   0.696   0.736
+Input noise, 10 Hz to 20 kHz (uVrms)         model   20.78   16.82    33.93   27.24   16.40
+                                             extr.   20.82   16.88    34.05   27.37   16.45
 ============================================ ======= ======= ======== ======= ======= =======
 
 At tt the model's noise budget at maximum gain is, in uVrms: first cell tails 12.3, first cell outputs (folding sources and sinks) 12.0, first cell R1 7.3, first cell pair 6.6, first cell R2 2.2, second cell 6.0 in all, source resistance 0.8.
 
-At a 1 mV control step the model's deviation from the dB-linear fit stayed within 1.02 dB at every corner and crossing, and within 0.82 dB in each of 200 mismatch samples at tt, on the design before the second cell's output stage was rebuilt. doc/model_records.rst lists both and has not been regenerated since. The noise budget above is from the model run of the sign-off (model bench, tt) on the rebuilt design.
+At a 1 mV control step the model's deviation from the dB-linear fit stays within 1.16 dB at every corner and crossing (worst at ss, 1.62 V, -40 C with low poly), and within 1.00 dB in each of 200 mismatch samples at tt. doc/model_records.rst lists both, from ``make model-records`` on this state of the project. The noise budget above is from the model run of the sign-off (model bench, tt) on the rebuilt design.
 
 Results
 -------
@@ -121,45 +121,53 @@ Every row below is from transistors with the first cell extracted (*extracted*),
 ================================================== ================ ======= ======== ======= ======= =======
 Row                                                Limit            tt      ss_cold  ss_hot  ff_hot  sf_cold
 ================================================== ================ ======= ======== ======= ======= =======
-Gain at maximum control (dB)                       at least 26      33.6    35.8     34.1    30.1    31.8
-Gain range (dB)                                    at least 40      46.3    48.0     43.8    41.5    46.6
-Deviation from the dB-linear fit (dB)              at most 1.5      0.61    0.97     0.73    0.69    0.74
--3 dB bandwidth at maximum gain (kHz)              at least 40      76.6    90.9     49.6    64.3    97.6
-THD, 400 mVpp out, maximum gain (%)                at most 1        0.65    0.70     0.83    0.83    0.51
-THD, 400 mVpp out, VCTRL = 1.2 V (%)               at most 1        0.44    1.18     0.65    0.89    2.13
+Gain at maximum control (dB)                       at least 26      33.7    35.8     34.1    30.2    31.8
+Gain range (dB)                                    at least 40      46.3    48.0     43.8    41.5    46.5
+Deviation from the dB-linear fit (dB)              at most 1.5      0.61    0.97     0.73    0.70    0.74
+-3 dB bandwidth at maximum gain (kHz)              at least 40      70.2    82.5     45.8    59.0    89.7
+THD, 400 mVpp out, maximum gain (%)                at most 1        0.65    0.70     0.84    0.82    0.51
+THD, 400 mVpp out, VCTRL = 1.2 V (%)               at most 1        0.42    1.17     0.64    0.85    2.12
 THD, 200 mVpp in, minimum gain (%)                 at most 1        0.43    0.81     0.34    0.26    0.97
-Input noise, 10 Hz to 20 kHz (uVrms)               at most 50       20.7    16.8     33.8    27.2    16.3
-Phase margin, first cell's loop (deg)              at least 50      78.3    75.6     78.5    82.3    80.0
-Phase margin, second cell's loop (deg)             at least 50      70.7    72.1     70.5    67.3    71.1
-Start-up settling (us)                             at most 1000     68.5    65.8     72.3    71.4    68.6
-Output common-mode error, either cell (mV)         at most 25       7.2     14.7     4.6     14.7    34.6
-Transient gain span (dB)                           at least 40      46.1    47.8     43.6    41.3    46.4
-Model against transistors (dB)                     at most 1        0.07    0.12     0.17    0.11    0.07
-Supply power (uW)                                  at most 60       53.1
+Input noise, 10 Hz to 20 kHz (uVrms)               at most 50       20.8    16.9     34.1    27.4    16.5
+Phase margin, first cell's loop (deg)              at least 50      78.6    76.4     78.9    83.5    79.9
+Phase margin, second cell's loop (deg)             at least 50      70.4    72.4     70.3    67.3    71.5
+Start-up settling (us)                             at most 1000     70.8    68.0     74.6    73.8    70.9
+Output common-mode error, either cell (mV)         at most 25       7.6     14.6     4.9     16.0    34.4
+Transient gain span (dB)                           at least 40      46.2    47.8     43.6    41.4    46.4
+Servo high-pass corner (Hz)                        at most 1        0.53    0.44     0.44    0.77    0.57
+Gain at 10 Hz below gain at 1 kHz (dB)             at most 0.5      -0.05   -0.04    -0.06   -0.06   -0.03
+Servo settling from power-up (s)                   at most 2        0.38    1.62     0.54    0.24    0.33
+Model against transistors (dB)                     at most 1        0.06    0.15     0.13    0.06    0.10
+Supply power (uW)                                  at most 60       53.7
 ================================================== ================ ======= ======== ======= ======= =======
 
-THD at maximum gain meets its limit at every corner, and the THD bench holds the output at 400 mVpp within 0.1% everywhere. At maximum gain the first cell gives 0.41% to 0.55% of it and the second cell the rest, so no corner rests on one cell cancelling the other. THD at 400 mVpp and VCTRL = 1.2 V, a row of the project's own because an AGC loop holds the output at its set level at every gain, misses at ss_cold and sf_cold, and the first cell's common mode sits 34.6 mV low at sf_cold. Both stand in signoff/pending (doc/failures.rst). The bandwidth at ss_hot meets its row by 24%.
+THD at maximum gain meets its limit at every corner, and the THD bench holds the output at 400 mVpp within 0.1% everywhere. At maximum gain the first cell gives 0.41% to 0.55% of it and the second cell the rest, so no corner rests on one cell cancelling the other. THD at 400 mVpp and VCTRL = 1.2 V, a row of the project's own because an AGC loop holds the output at its set level at every gain, misses at ss_cold and sf_cold, and the first cell's common mode sits 34.4 mV low at sf_cold. Both stand in signoff/pending (doc/failures.rst). The bandwidth at ss_hot meets its row by 14.5%. It was 49.6 kHz before the servos, whose 16/4 sense pairs load each cell's outputs with their gates. With both servos closed the chain is a high-pass whose corner stays under 0.8 Hz at every corner, and its gain at 10 Hz is within 0.07 dB of its gain at 1 kHz. After power-up the output offset settles within 5 mV of its final value in 0.24 s (ff_hot) to 1.62 s (ss_cold). After an input overload that drives the servos to their ends, expect a recovery of the same order: the two servos are cascaded first-order high-passes.
 
 Mismatch
 ~~~~~~~~
 
-Each row below is judged in 20 fixed-seed samples (extracted), at tt and, where marked, at ss_hot, in the draw that ``signoff run`` makes. A second draw (``--seed 2``) was not run on this state of the project.
+Each row below is judged in 20 fixed-seed samples (extracted), at tt and, where marked, at ss_hot or ff_hot, in the draw that ``signoff run`` makes. The second draw was made with ``signoff sim signoff/frictiongain.toml gain --corner tt --samples 20 --seed 2`` and the same for thd at tt and for gain at ff_hot, on this state of the project, outside CI.
 
-============================================ ================ ==========================
-Figure                                       Limit            CI's draw
-============================================ ================ ==========================
-Gain at maximum control, tt (dB)             at least 26      29.0 to 37.2 (sigma 2.0)
-Gain at maximum control, ss_hot (dB)         at least 26      29.6 to 37.3 (sigma 1.9)
-Gain range, tt (dB)                          at least 40      43.1 to 48.6 (sigma 1.4)
-Gain range, ss_hot (dB)                      at least 40      40.5 to 45.8 (sigma 1.3)
-Deviation from the dB-linear fit, tt (dB)    at most 1.5      0.47 to 0.72
-Output offset at maximum gain, tt (mV)       +/-100           -97.9 to +44.0 (sigma 37.1)
-Output offset at maximum gain, ss_hot (mV)   +/-100           -130.5 to +61.1 (sigma 52.9)
-THD at maximum gain, tt                      at most 1%       6 of 20 over, 0.58% to 1.62%
-THD at maximum gain, ss_hot                  at most 1%       15 of 20 over, 0.77% to 2.76%
-============================================ ================ ==========================
+============================================ ================ ============================ ============================
+Figure                                       Limit            CI's draw                    Second draw (seed 2)
+============================================ ================ ============================ ============================
+Gain at maximum control, tt (dB)             at least 26      29.0 to 37.4 (sigma 2.05)    29.9 to 37.6 (sigma 2.01)
+Gain at maximum control, ss_hot (dB)         at least 26      29.7 to 37.4 (sigma 1.89)
+Gain at maximum control, ff_hot (dB)         at least 26      26.3 to 33.0 (sigma 1.67)    27.2 to 33.3 (sigma 1.62)
+Gain range, tt (dB)                          at least 40      43.1 to 48.6 (sigma 1.45)    44.5 to 48.7 (sigma 1.37)
+Gain range, ss_hot (dB)                      at least 40      40.6 to 45.7 (sigma 1.32)
+Gain range, ff_hot (dB)                      at least 40      39.2 to 42.8 (sigma 1.02)    40.3 to 43.0 (sigma 0.96)
+                                                              2 of 20 under, missed
+Deviation from the dB-linear fit, tt (dB)    at most 1.5      0.48 to 0.72                 0.53 to 0.75
+Output offset at maximum gain, tt (mV)       +/-100           -1.7 to +7.2 (sigma 2.0)     -3.4 to +4.5 (sigma 2.1)
+Output offset at maximum gain, ss_hot (mV)   +/-100           -0.4 to +8.4 (sigma 1.9)
+Output offset at maximum gain, ff_hot (mV)   +/-100           -0.5 to +8.0 (sigma 1.9)     -1.6 to +5.4 (sigma 1.8)
+THD at maximum gain, tt                      at most 1%       0.51% to 0.97%, none over    0.51% to 0.96%, none over
+THD at maximum gain, ss_hot                  at most 1%       0.73% to 1.06%, 1 over,
+                                                              missed
+============================================ ================ ============================ ============================
 
-The gate lines vary with a sigma of 8.9 mV to 10.5 mV over vg1n, vg2a and vg2b at both ends of the control range, and 5.4 mV to 5.7 mV for vg1p (split bench, 20 fixed-seed samples at tt, run outside CI as ``signoff sim signoff/frictiongain.toml split --corner tt --samples 20`` before the second cell's output stage was rebuilt). The offset at ss_hot and THD in mismatch miss and stand in signoff/pending. The offset comes from the two cells' current sources (doc/failures.rst), and at maximum gain it turns R2's cubic term into a second harmonic, so THD follows each sample's offset. The output offset at tt meets its row by 2 mV in the worst sample, which is no margin.
+The output offset servos hold the output offset within 8.5 mV in every sample. What is left of THD in mismatch is the third harmonic of the two R2 elements, whose floors move with the gate lines: the sample that misses at ss_hot carries 1.01% of third harmonic and 0.31% of second. The gate lines vary with a sigma of about 9 mV to 10 mV (split bench, 20 samples at tt, run before the second cell's output stage was rebuilt), which the first cell's R2 at its floor turns into a maximum-gain sigma of about 2 dB. The range at ff_hot and THD at ss_hot in mismatch stand in signoff/pending (doc/failures.rst). THD at VCTRL = 1.2 V has no mismatch row. In the same 20 samples it is 0.17% to 1.59% at tt.
 
 The project also holds the overdrive floors of the plan as rows of its own, measured by the splitter bench from the simulated gds of a copy of each triode device (extracted):
 
@@ -190,7 +198,17 @@ THD at maximum gain against the differential output level, at tt and ss_hot. Thi
 
 .. image:: img/thd_levels.png
 
-This plot was drawn before the second cell's output stage was rebuilt and has not been redrawn: at 400 mVpp it gives 0.51% at tt and 2.11% at ss_hot, against 0.65% and 0.83% now (thd bench). Run ``make plots`` to redraw it for the design as it stands.
+At 400 mVpp the sweep gives 0.65% at tt and 0.84% at ss_hot, the same as the thd bench. The plot is from ``make plots`` on this state of the project.
+
+THD at 400 mVpp out against gain, as an AGC loop would hold the output, at tt and at sf_cold, the worst corner for it. ``make plots`` runs it as ``signoff sim crossings/frictiongain.crossings.toml thd_gain --corner tt,sf_cold`` (benches/thd_gain.sp, extracted), with VCTRL from 1.1 V to 1.5 V. Below about 5 dB of gain the input exceeds the 200 mVpp that the specification names at minimum gain:
+
+.. image:: img/thd_gain.png
+
+At sf_cold THD exceeds 1% below about 15 dB of gain (2.11% at VCTRL = 1.2 V), which is the open row thd_mid_gain (doc/failures.rst).
+
+The low-frequency response at maximum gain with both offset servos closed, at tt, ss_hot and ff_hot, the fastest corner (servo bench, extracted):
+
+.. image:: img/servo_response.png
 
 Blocks
 ------
@@ -213,7 +231,7 @@ vga_cell_p
 Layout of the first cell
 ------------------------
 
-layout/vga_cell_n.tcl places the kit's devices through Magic's generators and wires them, and ``make layout`` writes build/layout/vga_cell_n.gds. The cell is 193.1 um by 118.6 um. The input pair is a common-centroid quad with dummies, R1 and R2 are interdigitated with their partners and dummies, the tails and folding sources of the two sides are interleaved, and R2 sits in an isolated p-well on deep n-well tied to vcm. Every port is labelled on metal4. ``signoff run signoff/vga_cell_n.toml`` passes DRC in both decks and LVS, and the extracted cell, loaded by the second cell, has a bandwidth at maximum gain of 796 kHz at tt, 923 kHz at ss_cold and 816 kHz at ff_hot (at least 160 kHz). Its bench drives the cell from the real bias generator and splitter at VCTRL = 1.5 V, so the gate lines follow the corner.
+layout/vga_cell_n.tcl places the kit's devices through Magic's generators and wires them, and ``make layout`` writes build/layout/vga_cell_n.gds. The cell is 193.1 um by 118.6 um. The input pair is a common-centroid quad with dummies, R1 and R2 are interdigitated with their partners and dummies, the tails and folding sources of the two sides are interleaved, and R2 sits in an isolated p-well on deep n-well tied to vcm. Every port is labelled on metal4. ``signoff run signoff/vga_cell_n.toml`` passes DRC in both decks and LVS, and the extracted cell, loaded by the second cell and its own offset servo, has a bandwidth at maximum gain of 470 kHz at tt, 473 kHz at ss_cold and 483 kHz at ff_hot (at least 160 kHz). Its bench drives the cell from the real bias generator and splitter at VCTRL = 1.5 V, so the gate lines follow the corner.
 
 .. image:: img/vga_cell_n_layout.png
 
@@ -242,7 +260,7 @@ servo       AC sweep from 0.01 Hz at maximum gain for the high-pass corner and t
             within 5 mV of its final value
 model       command bench scripts/model_bench.py: block simulations, the gain-law model, and the chain's
             own gain at the same 61 points and its .noise, compared (row model_agreement)
-cell1       the first cell alone, extracted, loaded by the second cell's schematic, with its gate lines from
+cell1       the first cell alone, extracted, loaded by the second cell's and its servo's schematics, with its gate lines from
             the real splitter; AC sweep at maximum control (signoff/vga_cell_n.toml)
 thd_levels  THD at maximum gain from 50 mVpp to 800 mVpp out (crossings configuration, make plots)
 =========== ========================================================================================

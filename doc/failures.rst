@@ -126,7 +126,7 @@ THD in mismatch follows the output offset
     The CI's twenty samples give THD at maximum gain of 0.58% to 1.62% at tt, 6 of them over 1%, and 0.77% to 2.76% at ss_hot, 15 of them over 1%. In a scratch run of an earlier step of the rebuild the samples that missed carried a second harmonic that the nominal design does not have, 1.36% in the worst, whose output offset was -83 mV. With 94 mV of output offset put in at the input, THD at maximum gain is 2.21% at ss_hot and 2.27% at ff_hot (design review of the second cell's output stage, P3). An offset across R2 turns its cubic term into a second harmonic of about six times the third harmonic times the offset over the peak swing. The output offset has a sigma of 37 mV at tt on the CI's draw, and most of it comes from the two cells' current sources (Output offset sigma above 25 mV, above). With the output offset servos (below) the CI's draw gives 0.51% to 0.97% at tt, none over 1%, and 0.73% to 1.06% at ss_hot, one over 1% (thd bench, 20 samples, first cell extracted). The sample that misses at ss_hot carries 1.01% of third harmonic and 0.31% of second, so what is left is the third harmonic of the two R2 elements, whose overdrive floors move with the gate lines in mismatch (rows r2a_floor and r2b_floor stand in signoff/pending). thd_max_gain_mismatch_ss_hot stays in signoff/pending with that figure.
 
 Output offset servos
-    The output offset in mismatch came from about thirty current sources in each cell (output offset sigma above 25 mV, above), so each cell now has a slow servo (xschem/dc_servo.sch). A PMOS pair senses the cell's outputs, a mirror chain integrates its difference on 36 pF, and a degenerated PMOS pair returns a correcting current of up to 41 nA a side into the same outputs, which equal NMOS sinks balance in common mode. One servo around the whole chain, sensing the output and correcting at the first cell, held the output but left the first cell's output at minus the second cell's input offset, up to 12 mV in a sample. An offset across the first cell's R2 turns its cubic term into second harmonic, about 0.06% per mV, and in scratch runs with ideal servos at ss_hot only nulling both cells' outputs brought the second harmonic under 0.1%. The chain with both servos has its high-pass corner at 0.44 Hz (ss_cold) to 0.77 Hz (ff_hot), its gain at 10 Hz is within 0.07 dB of its gain at 1 kHz, and it settles from power-up within 1.7 s (servo bench at five corners). On the CI's draw the output offset at maximum gain is -1.7 mV to +7.2 mV at tt (sigma 2.0 mV), -0.4 mV to +8.4 mV at ss_hot and -0.5 mV to +8.0 mV at ff_hot, and on a second draw at tt (seed 2) -3.4 mV to +4.5 mV (sigma 2.1 mV), against -130 mV to +61 mV before (gain bench, 20 samples, first cell extracted).
+    The output offset in mismatch came from about thirty current sources in each cell (output offset sigma above 25 mV, above), so each cell now has a slow servo (xschem/dc_servo.sch). A PMOS pair senses the cell's outputs, a mirror chain integrates its difference on 36 pF, and a degenerated PMOS pair returns a correcting current of up to 41 nA a side into the same outputs, which equal NMOS sinks balance in common mode. One servo around the whole chain, sensing the output and correcting at the first cell, held the output but left the first cell's output at minus the second cell's input offset, up to 12 mV in a sample. An offset across the first cell's R2 turns its cubic term into second harmonic, about 0.06% per mV, and in scratch runs with ideal servos at ss_hot only nulling both cells' outputs brought the second harmonic under 0.1%. The chain with both servos has its high-pass corner at 0.44 Hz (ss_hot and ss_cold) to 0.77 Hz (ff_hot), its gain at 10 Hz is within 0.07 dB of its gain at 1 kHz, and it settles from power-up within 1.7 s (servo bench at five corners). On the CI's draw the output offset at maximum gain is -1.7 mV to +7.2 mV at tt (sigma 2.0 mV), -0.4 mV to +8.4 mV at ss_hot and -0.5 mV to +8.0 mV at ff_hot, and on a second draw at tt (seed 2) -3.4 mV to +4.5 mV (sigma 2.1 mV), against -130 mV to +61 mV before (gain bench, 20 samples, first cell extracted). The servos' 16/4 sense gates load each cell's outputs: the first cell's own bandwidth at maximum gain fell from 785 kHz to 470 kHz at tt (cell1 bench), and the chain's at ss_hot from 49.6 kHz to 45.8 kHz (ac bench), 14.5% over its limit. An 8/4 sense pair would give back 1.8 kHz at ss_hot for about 0.3 mV more servo offset sigma (scratch runs) and was not taken.
 
 Servo offset as large as the offset it removes
     The first servo divided its sense current by about 300 through small ratio mirrors (7/1 diodes against 0.5/10 and 1/20 copies) to keep the integrator current near 30 pA. In weak inversion every mirror's threshold mismatch refers to the input one for one, so the servo's own input offset had a sigma of 7.2 mV (a standalone scratch deck, 20 samples at tt), as large as the first cell's own output offset. The first servo held the first cell's output at that offset, the second cell multiplied it by about five, and in one sample the second servo ran out of range with 44 mV at the output. The sense pair is now 16/4, its loads 48/4, and every later mirror device a stack of long W=1 L=20 devices (three a side in the division, four in each mirror), with the division all in the first step. The servo's input offset fell to 1.7 mV sigma in the same scratch deck.

@@ -20,43 +20,43 @@ Linearity at every corner and crossing
      - Linearity (dB)
      - Result
    * - tt
-     - 0.644
+     - 0.690
      - met
    * - ss_cold
-     - 0.888
+     - 1.028
      - met
    * - ss_hot
-     - 0.841
+     - 0.860
      - met
    * - ff_hot
-     - 1.005
+     - 0.805
      - met
    * - ss_hv_cold
-     - 0.500
+     - 0.676
      - met
    * - ff_lv_cold
-     - 0.675
+     - 0.798
      - met
    * - ff_lv_hot
-     - 0.862
+     - 0.817
      - met
    * - sf_cold
-     - 0.670
+     - 0.816
      - met
    * - sf_hot
-     - 0.744
+     - 0.701
      - met
    * - fs_cold
-     - 0.912
+     - 1.037
      - met
    * - fs_hot
-     - 0.926
+     - 0.942
      - met
    * - ss_rclow_cold
-     - 1.023
+     - 1.158
      - met
    * - ff_rchigh_hot
-     - 0.781
+     - 0.679
      - met
 
 Linearity in mismatch at tt
@@ -66,5 +66,5 @@ In mismatch, the gate lines and bias nodes come from the sample's own chain, but
 copies of the triode devices and of the source units take draws of their own, so
 each sample's laws are statistically like the chain's devices, not the same devices.
 
-200 fixed-seed samples: mean 0.645 dB, sigma 0.062 dB, from 0.445 dB to 0.820 dB (sample 119).
+200 fixed-seed samples: mean 0.692 dB, sigma 0.073 dB, from 0.520 dB to 1.002 dB (sample 31).
 Every sample meets the limit.

@@ -127,7 +127,7 @@ def main(run, extra, agc, out):
     axis.axvline(1.0, color="k", linestyle=":", linewidth=0.8)
     axis.axvline(10.0, color="k", linestyle=":", linewidth=0.8)
     save(figure, axis, "frequency (Hz)", "differential gain (dB)",
-         f"Low-frequency response at maximum gain, both servos closed, {SOURCE}",
+         f"Low-frequency response, maximum gain, {SOURCE}",
          "servo_response.png")
 
     # Draw THD against gain at 400 mVpp out, as an AGC loop holds it

@@ -26,44 +26,47 @@ Each NMOS triode element is a main device and a partner device whose gate sits a
 
 ## Results
 
-Figures come from `signoff run signoff/frictiongain.toml` on this state of the project. The first cell, vga_cell_n, is simulated from its extracted layout (capacitance only). bias_gen, ctrl_split and vga_cell_p are simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_hot (ff, 1.98 V, 105 C) and sf_cold (sf, 1.62 V, -40 C). Mismatch runs 20 fixed-seed samples at tt, and at ss_hot for the rows marked so. A figure that misses its limit is marked and stands in signoff/pending. Every figure is from transistors with the first cell extracted, except the model's row.
+Figures come from `signoff run signoff/frictiongain.toml` on this state of the project. The first cell, vga_cell_n, is simulated from its extracted layout (capacitance only). bias_gen, ctrl_split, dc_servo and vga_cell_p are simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_hot (ff, 1.98 V, 105 C) and sf_cold (sf, 1.62 V, -40 C). Mismatch runs 20 fixed-seed samples at tt, and at ss_hot or ff_hot for the rows marked so. A figure that misses its limit is marked and stands in signoff/pending. Every figure is from transistors with the first cell extracted, except the model's row.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Gain at maximum control | at least 26 dB | 33.6 dB | 30.1 dB (ff_hot) |
-| The same in mismatch, 20 samples | at least 26 dB | worst sample 29.0 dB | worst sample 29.6 dB at ss_hot |
+| Gain at maximum control | at least 26 dB | 33.7 dB | 30.2 dB (ff_hot) |
+| The same in mismatch, 20 samples | at least 26 dB | worst sample 29.0 dB (sigma 2.05 dB) | worst sample 26.3 dB at ff_hot |
 | Gain range | at least 40 dB | 46.3 dB | 41.5 dB (ff_hot) |
-| The same in mismatch, 20 samples | at least 40 dB | worst sample 43.1 dB | worst sample 40.5 dB at ss_hot |
+| The same in mismatch, 20 samples | at least 40 dB | worst sample 43.1 dB | worst sample 40.6 dB at ss_hot; 39.2 dB at ff_hot, 2 of 20 under, missed |
 | Gain range, stretch | 50 dB, not binding | 46.3 dB | 41.5 dB (ff_hot), missed |
 | Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.61 dB | 0.97 dB (ss_cold) |
 | The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 0.72 dB | |
-| -3 dB bandwidth at maximum gain | at least 40 kHz | 76.6 kHz | 49.6 kHz (ss_hot) |
-| THD, 400 mVpp out, maximum gain | at most 1% | 0.65% | 0.83% (ff_hot) |
-| The same at 0.85 V and 0.95 V input common mode | at most 1% | 0.69% | 0.86% (ff_hot, 0.95 V) |
-| The same in mismatch, 20 samples | at most 1% | 6 of 20 over, 0.58% to 1.62%, missed | 15 of 20 over at ss_hot, 0.77% to 2.76%, missed |
+| -3 dB bandwidth at maximum gain | at least 40 kHz | 70.2 kHz | 45.8 kHz (ss_hot) |
+| THD, 400 mVpp out, maximum gain | at most 1% | 0.65% | 0.84% (ss_hot) |
+| The same at 0.85 V and 0.95 V input common mode | at most 1% | 0.69% | 0.85% (ss_hot, 0.95 V) |
+| The same in mismatch, 20 samples | at most 1% | 0.51% to 0.97%, none over | 0.73% to 1.06% at ss_hot, 1 of 20 over, missed |
 | Output level at which THD is judged | 392 mVpp to 408 mVpp | 400.0 mVpp | 399.99 mVpp to 400.00 mVpp at every corner and sample |
-| THD, 400 mVpp out, VCTRL = 1.2 V (the project's own row) | at most 1% | 0.44% | 2.13% (sf_cold) and 1.18% (ss_cold), missed |
+| THD, 400 mVpp out, VCTRL = 1.2 V (the project's own row) | at most 1% | 0.42% | 2.12% (sf_cold) and 1.17% (ss_cold), missed |
 | THD, 200 mVpp in, minimum gain | at most 1% | 0.43% | 0.97% (sf_cold) |
 | The same at 0.95 V input common mode | at most 1% | 0.49% | 1.05% (sf_cold) and 1.03% (ss_cold), missed |
-| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 20.7 uVrms | 33.8 uVrms (ss_hot) |
-| Output offset at maximum gain, 20 samples | within +/-100 mV | -97.9 mV to +44.0 mV (sigma 37.1 mV) | -130.5 mV to +61.1 mV at ss_hot, missed |
-| Phase margin, first cell's common-mode loop | at least 50 deg | 78.3 deg | 75.6 deg (ss_cold) |
-| Phase margin, second cell's common-mode loop | at least 50 deg | 70.7 deg | 67.3 deg (ff_hot) |
-| Start-up to both common modes within 20 mV of their final values | at most 1000 us | 68.5 us | 72.3 us (ss_hot) |
-| Steady output common-mode error of either cell against vcm | at most 25 mV | 7.2 mV | 34.6 mV (sf_cold, first cell), missed |
-| Supply power, idle | at most 60 uW | 53.1 uW | tt only |
-| Transient gain span, control ramped | at least 40 dB | 46.1 dB | 41.3 dB (ff_hot) |
-| Model against transistors, gain versus control | at most 1 dB | 0.07 dB | 0.17 dB (ss_hot) |
+| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 20.8 uVrms | 34.1 uVrms (ss_hot) |
+| Output offset at maximum gain, 20 samples | within +/-100 mV | -1.7 mV to +7.2 mV (sigma 2.0 mV) | -0.4 mV to +8.4 mV at ss_hot, -0.5 mV to +8.0 mV at ff_hot |
+| Servo high-pass corner, maximum gain (the project's own row) | at most 1 Hz | 0.53 Hz | 0.77 Hz (ff_hot) |
+| Gain at 10 Hz against 1 kHz (the project's own row) | at most 0.5 dB under | 0.05 dB over | 0.03 dB over (sf_cold) |
+| Servo settling from power-up to within 5 mV (the project's own row) | at most 2 s | 0.38 s | 1.62 s (ss_cold) |
+| Phase margin, first cell's common-mode loop | at least 50 deg | 78.6 deg | 76.4 deg (ss_cold) |
+| Phase margin, second cell's common-mode loop | at least 50 deg | 70.4 deg | 67.3 deg (ff_hot) |
+| Start-up to both common modes within 20 mV of their final values | at most 1000 us | 70.8 us | 74.6 us (ss_hot) |
+| Steady output common-mode error of either cell against vcm | at most 25 mV | 7.6 mV | 34.4 mV (sf_cold, first cell), missed |
+| Supply power, idle | at most 60 uW | 53.7 uW | tt only |
+| Transient gain span, control ramped | at least 40 dB | 46.2 dB | 41.4 dB (ff_hot) |
+| Model against transistors, gain versus control | at most 1 dB | 0.06 dB | 0.15 dB (ss_cold) |
 
-The second cell's output stage was rebuilt for THD at 400 mVpp (doc/failures.rst). Its fold sits on a replica of its cascode at 0.13 V to 0.16 V at every corner, every fold sink is on the common-mode loop with a matched loop diode, the sense pairs are degenerated, and R2 is 24 short devices in series with a partner that is off at maximum gain. THD at maximum gain is now met at every corner without one cell cancelling the other: the first cell gives 0.41% to 0.55% of it and the second cell the rest. In mismatch THD still follows each sample's output offset (sigma 37 mV at tt), which turns R2's cubic term into a second harmonic, and those rows stand in signoff/pending with the offset. The gate lines, the splitter's outputs, move with a sigma of 8.9 mV to 10.5 mV in 20 samples at tt (split bench, run outside CI with `signoff sim signoff/frictiongain.toml split --corner tt --samples 20`, before the output stage was rebuilt). A second draw of samples (`--seed 2`) was not run on the rebuilt output stage.
+An output offset servo around each cell (xschem/dc_servo.sch) now nulls that cell's output offset. A PMOS pair senses the outputs, long mirror stacks integrate the difference on 36 pF, and a degenerated pair returns up to 41 nA a side, balanced in common mode by equal sinks. The output offset at maximum gain fell from a sigma of 37 mV to 2.0 mV at tt, and THD at maximum gain in mismatch, which followed each sample's offset, now meets 1% in every sample at tt and in 19 of 20 at ss_hot. The sample that misses carries the third harmonic of R2, whose floor moves with the gate lines. A second draw at tt (`signoff sim signoff/frictiongain.toml gain --corner tt --samples 20 --seed 2`, and the same for thd, outside CI) gives an output offset of -3.4 mV to +4.5 mV (sigma 2.1 mV), THD of 0.51% to 0.96%, a range of at least 44.5 dB and a maximum-gain sigma of 2.01 dB. The same draw at ff_hot gives a range of at least 40.3 dB. The range at ff_hot misses in 2 of the CI's 20 samples: the first cell's floors rise when hot, which costs range at both ends of the law (doc/failures.rst, range at ff_hot). The second cell's output stage was rebuilt for THD at 400 mVpp before the servos (doc/failures.rst), so THD at maximum gain is met at every corner without one cell cancelling the other.
 
-The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 193.1 um by 118.6 um (22,903 um2). `signoff run signoff/vga_cell_n.toml` ends in `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's decks, an LVS match of its 74 devices, and the first cell's own bandwidth at maximum gain, loaded by the second cell and driven by the real bias generator and splitter, of 796 kHz at tt, 923 kHz at ss_cold and 816 kHz at ff_hot (at least 160 kHz) from its extracted netlist.
+The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 193.1 um by 118.6 um (22,903 um2). `signoff run signoff/vga_cell_n.toml` ends in `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's decks, an LVS match of its 74 devices, and the first cell's own bandwidth at maximum gain, loaded by the second cell and its own offset servo and driven by the real bias generator and splitter, of 470 kHz at tt, 473 kHz at ss_cold and 483 kHz at ff_hot (at least 160 kHz) from its extracted netlist.
 
 ![First gain cell layout](doc/img/vga_cell_n_layout.png)
 
 ## Release status
 
-`signoff run signoff/frictiongain.toml --release` was not run on this state of the project. Every row in signoff/pending stands against a release: THD at VCTRL = 1.2 V when cold, THD at maximum gain in mismatch at tt and ss_hot, the output offset in mismatch at ss_hot, THD at minimum gain with 0.95 V input common mode when cold, the first cell's common-mode error at sf_cold, and the overdrive floors r1_floor, r2a_floor and r2b_floor. A row is taken as out of reach only through the locked limits, which the project does not change. The last release run of the first cell's own configuration, before this state, ended with `SIGNOFF PASS vga_cell_n: 6 passed; not applicable: lef, rebuilt, goals`. The first cell's layout has not changed since.
+`signoff run signoff/frictiongain.toml --release` was not run on this state of the project. Every row in signoff/pending stands against a release: the range at ff_hot in mismatch, THD at maximum gain in mismatch at ss_hot, THD at VCTRL = 1.2 V when cold, THD at minimum gain with 0.95 V input common mode when cold, the first cell's common-mode error at sf_cold, and the overdrive floors r1_floor, r2a_floor and r2b_floor.2 V when cold, THD at maximum gain in mismatch at tt and ss_hot, the output offset in mismatch at ss_hot, THD at minimum gain with 0.95 V input common mode when cold, the first cell's common-mode error at sf_cold, and the overdrive floors r1_floor, r2a_floor and r2b_floor. A row is taken as out of reach only through the locked limits, which the project does not change. The last release run of the first cell's own configuration, before this state, ended with `SIGNOFF PASS vga_cell_n: 6 passed; not applicable: lef, rebuilt, goals`. The first cell's layout has not changed since.
 
 ## Using it
 
@@ -79,9 +82,9 @@ Run the tests of the project's own code:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/ at every corner, with the mismatch samples and the planted faults. `make plots` sweeps THD against output level at tt and ss_hot and redraws the datasheet plots from it and the last sign-off run. `make model-records` runs the model at a 1 mV control step at every corner and crossing and in 200 mismatch samples at tt, and writes [doc/model_records.rst](doc/model_records.rst). `make layout` draws the first gain cell into build/layout, and `make layout-plot` redraws its picture.
+`make signoff` runs `signoff run` on every configuration in signoff/ at every corner, with the mismatch samples and the planted faults. `make plots` sweeps THD against output level at tt and ss_hot and against gain at 400 mVpp at tt and sf_cold, and redraws the datasheet plots from those sweeps and the last sign-off run (build/signoff/frictiongain). `make model-records` runs the model at a 1 mV control step at every corner and crossing and in 200 mismatch samples at tt, and writes [doc/model_records.rst](doc/model_records.rst). `make layout` draws the first gain cell into build/layout, and `make layout-plot` redraws its picture.
 
-`make crossings` runs the gain, ac, thd, noise, cmloop, startup and split benches at the crossings of process, supply, temperature and poly that the sign-off corners leave out, and writes the results to [doc/crossings.rst](doc/crossings.rst). Its configuration is kept in crossings/, outside signoff/, so CI does not run it. Set `JOBS` to the number of cores it may use (all of them by default). doc/crossings.rst, doc/model_records.rst and the THD level plot were made before the second cell's output stage was rebuilt and have not been regenerated, so their figures are of the design before it.
+`make crossings` runs the gain, ac, thd, noise, cmloop, startup and split benches at the crossings of process, supply, temperature and poly that the sign-off corners leave out, and writes the results to [doc/crossings.rst](doc/crossings.rst). Its configuration is kept in crossings/, outside signoff/, so CI does not run it. Set `JOBS` to the number of cores it may use (all of them by default). doc/crossings.rst, doc/model_records.rst and the plots were regenerated on this state of the project.
 
 ## Layout of the repository
 
