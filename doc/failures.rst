@@ -129,7 +129,7 @@ Output offset servos
     The output offset in mismatch came from about thirty current sources in each cell (output offset sigma above 25 mV, above), so each cell now has a slow servo (xschem/dc_servo.sch). A PMOS pair senses the cell's outputs, a mirror chain integrates its difference on 36 pF, and a degenerated PMOS pair returns a correcting current of up to 41 nA a side into the same outputs, which equal NMOS sinks balance in common mode. One servo around the whole chain, sensing the output and correcting at the first cell, held the output but left the first cell's output at minus the second cell's input offset, up to 12 mV in a sample. An offset across the first cell's R2 turns its cubic term into second harmonic, about 0.06% per mV, and in scratch runs with ideal servos at ss_hot only nulling both cells' outputs brought the second harmonic under 0.1%. The chain with both servos has its high-pass corner at 0.44 Hz (ss_hot and ss_cold) to 0.77 Hz (ff_hot), its gain at 10 Hz is within 0.07 dB of its gain at 1 kHz, and it settles from power-up within 1.7 s (servo bench at five corners). On the CI's draw the output offset at maximum gain is -1.7 mV to +7.2 mV at tt (sigma 2.0 mV), -0.4 mV to +8.4 mV at ss_hot and -0.5 mV to +8.0 mV at ff_hot, and on a second draw at tt (seed 2) -3.4 mV to +4.5 mV (sigma 2.1 mV), against -130 mV to +61 mV before (gain bench, 20 samples, first cell extracted). The servos' 16/4 sense gates load each cell's outputs: the first cell's own bandwidth at maximum gain fell from 785 kHz to 470 kHz at tt (cell1 bench), and the chain's at ss_hot from 49.6 kHz to 45.8 kHz (ac bench), 14.5% over its limit. An 8/4 sense pair would give back 1.8 kHz at ss_hot for about 0.3 mV more servo offset sigma (scratch runs) and was not taken.
 
 Servo offset as large as the offset it removes
-    The first servo divided its sense current by about 300 through small ratio mirrors (7/1 diodes against 0.5/10 and 1/20 copies) to keep the integrator current near 30 pA. In weak inversion every mirror's threshold mismatch refers to the input one for one, so the servo's own input offset had a sigma of 7.2 mV (a standalone scratch deck, 20 samples at tt), as large as the first cell's own output offset. The first servo held the first cell's output at that offset, the second cell multiplied it by about five, and in one sample the second servo ran out of range with 44 mV at the output. The sense pair is now 16/4, its loads 48/4, and every later mirror device a stack of long W=1 L=20 devices (three a side in the division, four in each mirror), with the division all in the first step. The servo's input offset fell to 1.7 mV sigma in the same scratch deck. Enlarging one group at a time from a first resize at 2.3 mV gave 2.1 mV with a 40/10 sense pair, 1.8 mV with 32/4 loads and 2/20 division stacks, 1.9 mV with 16/20 PMOS mirror stacks and 2.6 mV with 8/20 NMOS turn-round stacks of two, so no single group dominates. Within their range the servos take the cells' own current-source offsets out of the budget: the output offset becomes the second servo's input offset, plus the first servo's input offset times the second cell's gain, which the second servo also removes, plus leakage at the integrator nodes. The budget of the current sources before the servos is in the entry on the output offset sigma above.
+    The first servo divided its sense current by about 300 through small ratio mirrors (7/1 diodes against 0.5/10 and 1/20 copies) to keep the integrator current near 30 pA. In weak inversion every mirror's threshold mismatch refers to the input one for one, so the servo's own input offset had a sigma of 7.2 mV (a standalone scratch deck, 20 samples at tt), as large as the first cell's own output offset. The first servo held the first cell's output at that offset, the second cell multiplied it by about five, and in one sample the second servo ran out of range with 44 mV at the output. The sense pair is now 16/4, its loads 48/4, and every later mirror device a stack of long W=1 L=20 devices (three a side in the division, four in each mirror), with the division all in the first step. The servo's input offset fell to 1.7 mV sigma in the same scratch deck. Enlarging one group at a time from a first resize at 2.3 mV (a 12/4 pair, 8/4 loads, three 0.5/20 in series for the division, single 4/20 PMOS and 2/20 NMOS mirror devices) gave 2.1 mV with a 40/10 pair, 1.8 mV with 32/4 loads and three 2/20 in series, 1.9 mV with 16/20 PMOS mirror devices and 2.6 mV with 8/20 NMOS turn-round devices, each from 20 samples and so good to about 15%. No single group dominates, so every mirror became a long stack. Within their range the servos take the cells' own current-source offsets out of the budget: the output offset becomes the second servo's input offset, plus the first servo's input offset times the second cell's gain, which the second servo also removes, plus leakage at the integrator nodes. The budget of the current sources before the servos is in the entry on the output offset sigma above.
 
 Junction leakage at the integrator node when hot
     A first resize used stacks of W=16 devices in the mirrors. At ff_hot their drain junctions leaked about 20 pA into the nodes that carry the integrator's 20 pA, and the output settled 7.9 mV off (servo bench, scratch copy). Narrow W=1 stacks keep the drains small, and the output now settles within 2.5 mV of zero at every corner with 1 mV of input offset (servo bench, 2.4 mV at ss_hot). The kit's pfet_01v8 card models no gate leakage, so the correcting pair's gate on the integrator node adds nothing in simulation. At 4 nm of oxide and about 0.4 V, its gate leakage is estimated to be far below the junction leakage.
