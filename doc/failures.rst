@@ -147,4 +147,14 @@ Model 0.54 dB above the transistors with the servos
     The model bench takes the gate lines and each element's source potential from a transient in which VCTRL ramps over 12 ms, far quicker than the servos. At maximum gain the servos still held the correction of minimum gain, the output carried 21.8 mV of offset, and the bench took the second cell's R2 source from OUTP alone, so R2's gates were 10.9 mV low and the model read 0.54 dB high at tt. R2 is symmetric between the outputs, so its source potential is now their midpoint, and the model agrees within 0.06 dB at tt (model bench).
 
 Range at ff_hot (open)
-    ff_hot is the corner with the least range (41.5 dB) and the least maximum gain (30.2 dB) on nominal devices, and in the CI's 20 samples the range falls to 39.2 dB, 2 of them under 40 dB (gain bench, first cell extracted). A scratch AC run that prints each cell's gain puts most of the loss in the first cell, which has 4.3 dB less range at ff_hot than at tt (20.7 dB to -12.8 dB at tt, 18.3 dB to -11.0 dB at ff_hot), and the second cell 1.0 dB less at maximum gain. The corners and crossings separate the causes (gain bench, nominal devices). Temperature takes the most: 48.0 dB at ss_cold against 43.8 dB at ss_hot, because the first cell's floors rise when hot (R1 at minimum gain from 0.124 V to 0.158 V, its R2 at maximum gain from 0.069 V to 0.090 V), which costs gain at both ends of the law. At a floor the line sits only a small offset above its replica (scratch operating points: vg1n at 0.9 V and vg2a at 1.5 V), and the replica carries 0.69 uA to 0.83 uA, nearly all of it the steered current of the other side. That offset is the line resistor times a small current: the steered current left on the far side at the end of the control range (ML2A: 52 nA at ss_cold, 63 nA at ss_hot and 73 nA at ff_hot), itself the difference of a fold source and the splitter pair's current, less the smaller difference of a vbpr copy and a vbnr sink (ML2AO less MO2A, -15 nA to -3 nA). It grows from 28 mV at ss_cold to 42 mV at ss_hot and 46 mV at ff_hot for the first cell's R2 (29 mV, 37 mV and 40 mV for R1). It gives about two thirds of the first cell's R2 floor rise from ss_cold to ss_hot, and the replica's own overdrive the rest. The reference's PTAT step acts on the large offsets at the far ends of the lines, not on these residues. Holding the residual steered current to a fixed fraction of the reference, at every temperature and supply, is the step that this points to. Fast devices take about 1.6 dB more (42.2 dB at ff, 1.62 V, 105 C) and low poly about 0.7 dB (42.2 dB at ff, 1.98 V, 105 C with high poly, 41.5 dB at ff_hot). The supply does not: the range at ff and 105 C is 42.2 dB at both 1.62 V and 1.98 V. The floors do move with the supply, though. The split bench at ss_cold moved them by +38 mV (R1), +9 mV (the first cell's R2) and +55 mV (the second cell's R2) from 1.62 V to 1.98 V (``--at vdd=1.62,1.98``), because the splitter's vbpr reference flows through the MRK mirror, whose drain is vbpr itself and follows VDD. Every vbpr copy carried about 3% more at 1.98 V, and the current steered to the minimum-gain side, a small difference of a vbpr copy and the pair current, rose by 30% to 37%. In a scratch copy, ideal cascodes on MRK, MKUP and MKDN cut that dependence by about two thirds but moved every current of the splitter, and its law at ff_hot went to 50.3 dB and -2.4 dB with 4.1 dB of linearity error. One scratch step toward a flatter course was tried on the split bench: the reference's PTAT step made larger by a four times higher density in MRD and MRC (W=4 instead of 16) with the reference resistor shortened by 13%. The rise of R1's floor from ss_cold to ss_hot fell from 34 mV to 21 mV and that of the first cell's R2 from 21 mV to 16 mV, but every floor at tt fell by 14 mV to 45 mV. With the reference resistor at 120 um a segment instead, the floors at tt came back within 6 mV of their values (R1 0.151 V, the first cell's R2 0.082 V, the second cell's R2 0.231 V), and at ff_hot they fell from 0.180 V, 0.104 V and 0.249 V to 0.163 V, 0.094 V and 0.220 V. How much range that buys is not clear. At ff, 1.62 V and 105 C (crossings) the second cell's R2 floor is 0.213 V against 0.249 V at ff_hot, yet the chain's maximum gain there is only 0.3 dB higher, so the second cell's gain when hot is not set mainly by its floor. The first cell's R2 floor, which moves little with the supply (0.098 V there), accounts by the cell law for about 1.9 dB of the first cell's 2.5 dB loss at maximum gain from tt to ff_hot, and its pair's 2/gm, 32% larger at ff_hot (model bench), for about 0.4 dB. But the second cell's R2 line then ran the other way with temperature, from 0.246 V at ss_cold to 0.192 V at ss_hot, where THD at maximum gain (0.84%) would rise by about a fifth. That line needs a temperature course of its own before the change can be taken, and no chain bench was run on it. In the same scratch copies, the second cell's R2 replica at half its width raised that floor by about 50 mV and a 120 um line resistor lowered it by about 55 mV at every corner, but neither changed its fall from ss_cold to ss_hot (about 45 mV), and ss_hot stayed the lowest corner for it while ff_hot sat 30 mV higher. Both are at 105 C, so this is the supply dependence above, which the second cell's R2 line feels most. The splitter therefore needs both steps: supply-independent steered currents (cascoded MRK, MKUP and MKDN) and a reference with a larger PTAT step, then each line centred again by its replica width and line resistor. range_mismatch_ff_hot stands in signoff/pending.
+    ff_hot is the corner with the least range (41.5 dB) and the least maximum gain (30.2 dB) on nominal devices, and in the CI's 20 samples the range falls to 39.2 dB, 2 of them under 40 dB (gain bench, first cell extracted). A scratch AC run that prints each cell's gain puts most of the loss in the first cell, which has 4.3 dB less range at ff_hot than at tt (20.7 dB to -12.8 dB at tt, 18.3 dB to -11.0 dB at ff_hot). The second cell has 1.0 dB less at maximum gain.
+
+    The corners and crossings separate the causes (gain bench, nominal devices). Temperature takes the most: 48.0 dB at ss_cold against 43.8 dB at ss_hot. Fast devices take about 1.6 dB more (42.2 dB at ff, 1.62 V, 105 C) and low poly about 0.7 dB (42.2 dB at ff, 1.98 V, 105 C with high poly, against 41.5 dB at ff_hot). The supply takes none: the range at ff and 105 C is 42.2 dB at both 1.62 V and 1.98 V.
+
+    When hot the first cell's floors rise (R1 at minimum gain from 0.124 V at ss_cold to 0.158 V at ss_hot, its R2 at maximum gain from 0.069 V to 0.090 V), which costs gain at both ends of the law. By the cell law the first cell's R2 floor gives about 1.9 dB of the first cell's 2.5 dB loss at maximum gain from tt to ff_hot, and its pair's 2/gm, 32% larger at ff_hot (model bench), about 0.4 dB. At a floor the line sits only a small offset above its replica (scratch operating points: vg1n at 0.9 V and vg2a at 1.5 V), and the replica carries 0.69 uA to 0.83 uA, nearly all of it the steered current of the other side. The offset is the line resistor times a small current. That current is the steered current left on the far side at the end of the control range (ML2A: 52 nA at ss_cold, 63 nA at ss_hot and 73 nA at ff_hot), itself the difference of a fold source and the splitter pair's current, less the smaller difference of a vbpr copy and a vbnr sink (ML2AO less MO2A, -15 nA to -3 nA). The offset grows from 28 mV at ss_cold to 42 mV at ss_hot and 46 mV at ff_hot for the first cell's R2 (29 mV, 37 mV and 40 mV for R1), which is about two thirds of that floor's rise. The replica's own overdrive gives the rest. The reference's PTAT step acts on the large offsets at the far ends of the lines, not on these residues.
+
+    The floors also move with the supply. The split bench at ss_cold moved them by +38 mV (R1), +9 mV (the first cell's R2) and +55 mV (the second cell's R2) from 1.62 V to 1.98 V (``--at vdd=1.62,1.98``). The splitter's vbpr reference flows through the MRK mirror, whose drain is vbpr itself and follows VDD, so every vbpr copy carried about 3% more at 1.98 V, and the residual steered current rose by 30% to 37%. At ff and 105 C the second cell's R2 floor is 0.213 V at 1.62 V against 0.249 V at 1.98 V, yet the chain's maximum gain is only 0.3 dB higher at 1.62 V, so the second cell's gain when hot is not set mainly by its floor.
+
+    Scratch steps on the split bench, none of them taken: ideal cascodes on MRK, MKUP and MKDN cut the floors' supply dependence by about two thirds but moved every current of the splitter, and its law at ff_hot went to 50.3 dB and -2.4 dB with 4.1 dB of linearity error. A reference with a four times larger density ratio in MRD and MRC (W=4 instead of 16), and so a larger PTAT step, with the reference resistor at 120 um a segment, kept the floors at tt within 6 mV and lowered them at ff_hot from 0.180 V, 0.104 V and 0.249 V to 0.163 V, 0.094 V and 0.220 V. But the second cell's R2 floor then fell from 0.246 V at ss_cold to 0.192 V at ss_hot, where THD at maximum gain (0.84%) would rise by about a fifth. Halving that line's replica width or shortening its resistor shifted its floor by about 50 mV at every corner without changing that fall. No chain bench was run on any of these copies.
+
+    The step that this points to is a residual steered current held to a fixed fraction of the reference at every temperature and supply, with supply-independent mirrors in the splitter, and then each line centred again by its replica width and line resistor. range_mismatch_ff_hot stands in signoff/pending.
