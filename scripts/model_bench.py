@@ -54,15 +54,12 @@ cload_n outn 0 2p
 CORE = "xdut.xcore"
 
 # Nodes that the later decks take their bias from
-# The second cell's R2 is symmetric between the outputs, so its source potential is their
-# midpoint. The ramp is far quicker than the offset servos, which leave tens of mV of output
-# offset at maximum gain during it, so one output alone would misplace R2's gates.
-PROBES = {
+PROBE_NODES = {
     "vg1n": f"{CORE}.vg1n", "vg1nx": f"{CORE}.vg1nx", "vg2a": f"{CORE}.vg2a",
     "vg2ax": f"{CORE}.vg2ax", "vg2b": f"{CORE}.vg2b", "vg2bx": f"{CORE}.vg2bx",
     "vg1p": f"{CORE}.vg1p",
     "s_r1": f"{CORE}.r1cm", "s_r2a": f"{CORE}.xcell1.r2m", "s_r1p": f"{CORE}.xcell2.r1m",
-    "s_r2b": "(v(outp) + v(outn))/2", "vcm": f"{CORE}.vcm",
+    "vcm": f"{CORE}.vcm",
     "vbn": f"{CORE}.vbn", "vbp": f"{CORE}.vbp", "vbpf": f"{CORE}.xcell1.vbpf",
     "cm1": "xdut.cm1", "cm2": "xdut.cm2",
     "vbpc1": f"{CORE}.xcell1.vbpc1", "vcas": f"{CORE}.xcell2.vcas", "vbpc": f"{CORE}.vbpc",
@@ -70,6 +67,13 @@ PROBES = {
     "p_in": f"{CORE}.o1p", "p_sa": f"{CORE}.xcell2.sa", "p_fa": f"{CORE}.xcell2.fa",
     "p_pa": f"{CORE}.xcell2.pa", "p_outn": "outn",
 }
+
+# The same as ngspice expressions, with the second cell's R2 source at the outputs' midpoint
+# R2 is symmetric between the outputs. The ramp is far quicker than the offset servos, which
+# leave tens of mV of output offset at maximum gain during it, so one output alone would
+# misplace R2's gates.
+PROBES = {name: f"v({node})" for name, node in PROBE_NODES.items()}
+PROBES["s_r2b"] = "(v(outp) + v(outn))/2"
 
 
 def note(message):
@@ -203,8 +207,7 @@ def simulate_blocks(folder, header, netlist, top, step):
     lines = [preamble("frictiongain model blocks: gate lines against VCTRL", header, netlist,
                       top), stimulus]
     names = ["vctrl_now"] + list(PROBES)
-    saves = [f"let {name} = {node}" if node.startswith("(") else f"let {name} = v({node})"
-             for name, node in PROBES.items()]
+    saves = [f"let {name} = {expression}" for name, expression in PROBES.items()]
     lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
               "set filetype=ascii",
               f"tran {RAMP_STEP_S:g} {RAMP_SETTLE_S + length:g} {RAMP_SETTLE_S:g} "
