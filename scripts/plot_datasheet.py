@@ -107,13 +107,18 @@ def main(run, extra, agc, out):
     save(figure, axis, "frequency (Hz)", "input noise (nV/rtHz)",
          f"Input-referred noise at maximum gain, .noise, {SOURCE}", "noise.png")
 
+    def thd_figure(folder, bench, corners, column):
+        """THD against one swept column, a curve for each corner, with the 1% limit."""
+        figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+        for corner in corners:
+            swept, thd = read_columns(folder / "spec" / bench / corner / f"{bench}.txt",
+                                      [column, "thd_pct"])
+            axis.semilogy(swept, thd, marker="o", label=corner)
+        axis.axhline(1.0, color="k", linestyle=":", linewidth=0.8)
+        return figure, axis
+
     # Draw THD against output level at maximum gain, from the level sweep
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    for corner in SPREAD_CORNERS:
-        level, thd = read_columns(extra / "spec" / "thd_levels" / corner / "thd_levels.txt",
-                                  ["level_mvpp", "thd_pct"])
-        axis.semilogy(level, thd, marker="o", label=corner)
-    axis.axhline(1.0, color="k", linestyle=":", linewidth=0.8)
+    figure, axis = thd_figure(extra, "thd_levels", SPREAD_CORNERS, "level_mvpp")
     axis.axvline(400, color="k", linestyle=":", linewidth=0.8)
     save(figure, axis, "differential output (mVpp)", "THD at 1 kHz (%)",
          f"THD at maximum gain against output level, {SOURCE}", "thd_levels.png")
@@ -131,12 +136,7 @@ def main(run, extra, agc, out):
          "servo_response.png")
 
     # Draw THD against gain at 400 mVpp out, as an AGC loop holds it
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    for corner in AGC_CORNERS:
-        gain, thd = read_columns(agc / "spec" / "thd_gain" / corner / "thd_gain.txt",
-                                 ["gain_db", "thd_pct"])
-        axis.semilogy(gain, thd, marker="o", label=corner)
-    axis.axhline(1.0, color="k", linestyle=":", linewidth=0.8)
+    figure, axis = thd_figure(agc, "thd_gain", AGC_CORNERS, "gain_db")
     save(figure, axis, "gain at 1 kHz (dB)", "THD at 1 kHz (%)",
          f"THD at 400 mVpp out against gain, {SOURCE}", "thd_gain.png")
 
