@@ -14,6 +14,9 @@ MRD, MRC W=16 L=10, 160 um2 each, so their mismatch moves a line by up to 3 mV, 
 RREF1 to RREF3 560 kohm, 0.42 uA from vcm
 MRC copy of the reference current into MRN
 MRN and MRP local lines vbnr and vbpr, scale as 1/R, so every line offset is a resistor ratio
+RDN, RDK[4:1] and every other vbnr copy sit on 250 kohm a unit, 0.1 V:
+gm R about 1.5, so each NMOS copy's error falls 2.5 times, and the floors
+rise less when hot (range at ff_hot +1.3 dB) and more when cold
 unit mirrors W=5 L=20 (N) and W=10 L=20 (P): every line copies about ten of them,
 and a 1% unit error moves a line by about 4 mV
 MRK[4:1], MRP[4:1] four units each, because every fold and offset source copies vbpr
@@ -22,7 +25,7 @@ since an L=20 copy at 0.27 V carries 3% less than its diode} 320 640 0 0 0.25 0.
 T {steering pair and its mirrors} 1430 -90 0 0 0.4 0.4 {}
 T {MA, MB steering pair, weak inversion
 RS1 to RS3 456 kohm of degeneration, sets the line swing
-MTA, MTB split tails, one unit each
+MTA, MTB split tails, one unit each, on RDTA, RDTB as every vbnr copy
 MFA, MFB fold sources, 2 units a side
 MCA, MCB fold cascodes, keep the pair drains near VDD - 0.2 V over the control range
 MDA, MDB mirror diodes of the steered current
@@ -44,38 +47,38 @@ a replica pair on the inputs moved vg1n at twice the signal frequency
 MS1D diode, cancels the follower shift, so s1r follows r1cm
 MS1A[2:1] R1 source copy
 MS1R1 sink of the diode current
-MS1R[3:2] sink of the replica current} 380 2180 0 0 0.25 0.25 {}
+MS1R[3:2] sink of the replica current, on RDS1[3:2] as every vbnr copy} 380 2240 0 0 0.25 0.25 {}
 T {ML1N line current, rises with VCTRL
-ML1NO feeds the partner offset, MO1N sinks it
+ML1NO feeds the partner offset, MO1N sinks it on RDO1N
 ML1NO W=9.6, 4% under a unit for its higher drain voltage than the cascoded master
 ML1NC complement, holds the replica current
 R1N1 to R1N3 vg1n swing, 0.7 of the centre overdrive
 R1NX1 to R1NX3 partner offset, 0.3 V
 MRR1 R1 replica diode, sets the centre overdrive
 replica diodes at an inversion level of about 2, which spreads the floors least over the corners
-Cw_vg1n wire load estimate} 1160 2180 0 0 0.25 0.25 {}
+Cw_vg1n wire load estimate} 1160 2240 0 0 0.25 0.25 {}
 T {vg2a and vg2b lines on the vcm copy} 2060 1210 0 0 0.4 0.4 {}
 T {ML2A line current, falls with VCTRL
-ML2AO feeds the partner offset, MO2A sinks it, W=9.6 as ML1NO
+ML2AO feeds the partner offset, MO2A sinks it on RDO2A, W=9.6 as ML1NO
 ML2AC complement, holds the replica current
 R2A1 to R2A4 vg2a swing
 R2AX1 to R2AX3 partner offset, 0.3 V
 MRR2A R2 replica diode, isolated p-well at yc
-Cw_vg2a wire load estimate} 2060 2180 0 0 0.25 0.25 {}
+Cw_vg2a wire load estimate} 2060 2240 0 0 0.25 0.25 {}
 T {MYF follower on vcm, matched to MYD
 MYD diode, cancels the follower shift, so yc follows vcm
 MY[2:1] vcm copy source
 MYS1 sink of the diode current
-MYS[6:2] sink of the replica currents} 3040 2180 0 0 0.25 0.25 {}
+MYS[6:2] sink of the replica currents, on RDY[6:2]} 3040 2240 0 0 0.25 0.25 {}
 T {ML2B line current, falls with VCTRL
-ML2BO[1:0] one unit feeds the partner offset, which MO2B sinks,
+ML2BO[1:0] one unit feeds the partner offset, which MO2B sinks on RDO2B,
 the other sets the centre offset for the narrower swing, both W=9.6 as ML1NO
 ML2BC complement, holds the replica current
 R2B1, R2B2 vg2b swing
 R2BX1 to R2BX3 partner offset, 0.53 V at tt, so the
 4x wider partner stays off at maximum gain
 MRR2B R2 replica diode, isolated p-well at yc
-Cw_vg2b wire load estimate} 3560 2180 0 0 0.25 0.25 {}
+Cw_vg2b wire load estimate} 3560 2240 0 0 0.25 0.25 {}
 N 320 0 1130 0 {}
 N 320 600 1200 600 {}
 N 340 80 320 80 {}
@@ -114,8 +117,8 @@ N 880 360 960 360 {}
 N 960 360 960 420 {}
 N 920 420 960 420 {}
 N 960 420 1090 420 {}
-N 880 450 880 600 {}
-N 1130 450 1130 600 {}
+N 880 510 880 600 {}
+N 1130 510 1130 600 {}
 N 1130 210 1060 210 {}
 N 1130 180 1130 0 {}
 N 1130 240 1130 270 {}
@@ -140,7 +143,7 @@ N 2010 420 1990 420 {}
 N 2050 420 2120 420 {}
 N 2050 270 2050 330 {}
 N 2050 330 2050 390 {}
-N 2050 450 2050 520 {}
+N 2050 510 2050 520 {}
 N 1750 210 1730 210 {}
 N 1790 210 1860 210 {}
 N 1790 180 1790 150 {}
@@ -174,7 +177,7 @@ N 2630 420 2650 420 {}
 N 2590 420 2520 420 {}
 N 2590 270 2590 330 {}
 N 2590 330 2590 390 {}
-N 2590 450 2590 520 {}
+N 2590 510 2590 520 {}
 N 2890 210 2910 210 {}
 N 2850 210 2780 210 {}
 N 2850 180 2850 150 {}
@@ -258,7 +261,7 @@ N 4350 50 4350 0 {}
 N 4350 110 4350 690 {}
 N 4350 690 4350 730 {}
 N 380 1300 1480 1300 {}
-N 380 2140 1480 2140 {}
+N 380 2200 1480 2200 {}
 N 660 1380 640 1380 {}
 N 700 1380 770 1380 {}
 N 700 1350 700 1300 {}
@@ -268,7 +271,7 @@ N 400 1510 380 1510 {}
 N 440 1480 440 1450 {}
 N 440 1510 530 1510 {}
 N 530 1510 530 1450 {}
-N 440 1540 440 2140 {}
+N 440 1540 440 2200 {}
 N 700 1480 700 1450 {}
 N 700 1510 790 1510 {}
 N 790 1510 790 1450 {}
@@ -281,11 +284,11 @@ N 700 1980 1220 1980 {}
 N 660 2060 640 2060 {}
 N 700 2060 770 2060 {}
 N 700 2030 700 1980 {}
-N 700 2090 700 2140 {}
+N 700 2090 700 2200 {}
 N 920 2060 900 2060 {}
 N 960 2060 1030 2060 {}
 N 960 2030 960 1980 {}
-N 960 2090 960 2140 {}
+N 960 2150 960 2200 {}
 N 1180 1380 1160 1380 {}
 N 1220 1380 1290 1380 {}
 N 1440 1380 1420 1380 {}
@@ -328,9 +331,9 @@ N 1480 1780 1480 2030 {}
 N 1480 1780 1740 1780 {}
 N 1440 2060 1420 2060 {}
 N 1480 2060 1550 2060 {}
-N 1480 2090 1480 2140 {}
+N 1480 2150 1480 2200 {}
 N 2260 1300 4140 1300 {}
-N 2260 2140 4140 2140 {}
+N 2260 2200 4140 2200 {}
 N 3320 1380 3300 1380 {}
 N 3360 1380 3430 1380 {}
 N 3360 1350 3360 1300 {}
@@ -353,11 +356,11 @@ N 2580 1980 3970 1980 {}
 N 3320 2060 3300 2060 {}
 N 3360 2060 3430 2060 {}
 N 3360 2030 3360 1980 {}
-N 3360 2090 3360 2140 {}
+N 3360 2090 3360 2200 {}
 N 3060 2060 3040 2060 {}
 N 3100 2060 3170 2060 {}
 N 3100 2030 3100 1980 {}
-N 3100 2090 3100 2140 {}
+N 3100 2150 3100 2200 {}
 N 2540 1380 2520 1380 {}
 N 2580 1380 2650 1380 {}
 N 2280 1380 2260 1380 {}
@@ -403,7 +406,7 @@ N 2320 1780 2320 2030 {}
 N 2320 1780 2060 1780 {}
 N 2280 2060 2260 2060 {}
 N 2320 2060 2390 2060 {}
-N 2320 2090 2320 2140 {}
+N 2320 2150 2320 2200 {}
 N 3840 1380 3820 1380 {}
 N 3880 1380 3950 1380 {}
 N 4100 1380 4080 1380 {}
@@ -445,7 +448,7 @@ N 4140 1780 4140 2030 {}
 N 4140 1780 4400 1780 {}
 N 4100 2060 4080 2060 {}
 N 4140 2060 4210 2060 {}
-N 4140 2090 4140 2140 {}
+N 4140 2150 4140 2200 {}
 C {devices/iopin.sym} 60 100 0 0 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} 60 140 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} 60 180 0 0 {name=p5 lab=r1cm sim_pinnumber=5}
@@ -1055,7 +1058,7 @@ C {devices/lab_pin.sym} 4290 80 0 0 {name=l63 sig_type=std_logic lab=pup}
 C {devices/lab_pin.sym} 4420 80 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 4310 690 0 0 {name=l65 sig_type=std_logic lab=wup}
 C {devices/lab_pin.sym} 380 1300 0 0 {name=l66 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 380 2140 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 680 1380 0 0 {name=MS1A[2:1]
 W=4
 L=8
@@ -1284,7 +1287,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1420 2060 0 0 {name=l92 sig_type=std_logic lab=vbnr}
 C {devices/lab_pin.sym} 1550 2060 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2260 1300 0 0 {name=l94 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2260 2140 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2260 2200 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3340 1380 0 0 {name=MY[2:1]
 W=4
 L=8
@@ -1649,3 +1652,66 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 4080 2060 0 0 {name=l136 sig_type=std_logic lab=vbnr}
 C {devices/lab_pin.sym} 4210 2060 0 1 {name=l137 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 880 480 0 0 {name=RDN
+W=0.35
+L=250
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 860 480 0 0 {name=ld1 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1130 480 0 0 {name=RDK[4:1]
+W=0.35
+L=250
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1110 480 0 0 {name=ld2 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2050 480 0 0 {name=RDTA
+W=0.35
+L=250
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2030 480 0 0 {name=ld3 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2590 480 0 0 {name=RDTB
+W=0.35
+L=250
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2570 480 0 0 {name=ld4 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 960 2120 0 0 {name=RDS1[3:2]
+W=0.35
+L=250
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 940 2120 0 0 {name=ld5 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1480 2120 0 0 {name=RDO1N
+W=0.35
+L=250
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1460 2120 0 0 {name=ld6 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3100 2120 0 0 {name=RDY[6:2]
+W=0.35
+L=250
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3080 2120 0 0 {name=ld7 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2320 2120 0 0 {name=RDO2A
+W=0.35
+L=250
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 2120 0 0 {name=ld8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4140 2120 0 0 {name=RDO2B
+W=0.35
+L=250
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4120 2120 0 0 {name=ld9 sig_type=std_logic lab=VSS}
