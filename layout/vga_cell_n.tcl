@@ -2,7 +2,7 @@
 
 # Device sizes in um, W and L per device as in the schematic
 array set W {
-    input 64  tail 8  bias_tail 8  sink 6  cm_sink 1  bias_g 2
+    input 64  tail 8  bias_tail 8  sink 5  cm_sink 1.5  bias_g 2
     r1 1  r2 0.84  cm_diode 1
     fold 8  bias_fold 8  bias_e 1  cascode 4  cm_tail 4  cm_pair 8
 }
@@ -271,26 +271,30 @@ ring cta n {MCA1 MCA2} $band_bottom $y
 set right [lindex [ring ctb n {MCB2 MCB1} $band_bottom $y] 2]
 set y [expr {$ny1 + 0.8 + $band_gap + $ring_margin}]
 
-# NMOS in the substrate: bias and sinks, tails, input quad with R1, diodes
-# The sinks sit at the right end, which keeps the output tracks short.
+# NMOS in the substrate: bias and sinks, tails with the fold bias, input quad with R1, diodes
+# The sinks sit at the right end, which keeps the output tracks short. The four fold-bias units
+# stand at both ends of the two tail rows, so their centroid is the tails' own.
 set band_bottom $y
 set y [row [list \
-    [nmos MBF bias_tail {VSS - vbpf} vbn] \
     [nmos MBG bias_g {VSS vbpc1} vbn] \
     [nmos MKP sink {VSS - OUTP} vbn] \
     [nmos MSP cm_sink {VSS - OUTP} cm_ctl] \
     [nmos MSN cm_sink {OUTN - VSS} cm_ctl] \
     [nmos MKN sink {OUTN - VSS} vbn]] 0 $y]
 set y [row [list \
+    [nmos MBF0 bias_tail {VSS - vbpf} vbn] \
     [nmos MT0A tail {VSS - sa} vbn] \
     [nmos MT0B tail {VSS - sb} vbn] \
     [nmos MT1B tail {sb - VSS} vbn] \
-    [nmos MT1A tail {sa - VSS} vbn]] 0 [next_row $y]]
+    [nmos MT1A tail {sa - VSS} vbn] \
+    [nmos MBF2 bias_tail {vbpf - VSS} vbn]] 0 [next_row $y]]
 set y [row [list \
+    [nmos MBF1 bias_tail {VSS - vbpf} vbn] \
     [nmos MT2B tail {VSS - sb} vbn] \
     [nmos MT2A tail {VSS - sa} vbn] \
     [nmos MT3A tail {sa - VSS} vbn] \
-    [nmos MT3B tail {sb - VSS} vbn]] 0 [next_row $y]]
+    [nmos MT3B tail {sb - VSS} vbn] \
+    [nmos MBF3 bias_tail {vbpf - VSS} vbn]] 0 [next_row $y]]
 set y [row [list \
     [input_dummy DQ0L] [input M1A0a A] [input M1B0a B] [input M1B1a B] [input M1A1a A] \
     [input_dummy DQ0R] \
@@ -313,21 +317,25 @@ set outer [ring VSS p * $band_bottom $y]
 set right [expr {max($right, [lindex $outer 2])}]
 set y [expr {[lindex $outer 3] + $band_gap + $ring_margin}]
 
-# PMOS in the supply well: folding sources interleaved A/B, the bias stack among them
+# PMOS in the supply well: folding sources interleaved A/B, the four bias stacks among them,
+# one in the middle of each of the first two rows and two in the third
 set band_bottom $y
 set y [row [list \
     [pmos MF0A fold {VDD - fa} vbpf] \
     [pmos MF0B fold {VDD - fb} vbpf] \
+    [pmos MBD0 bias_fold {VDD - vbpf} vbpf] \
     [pmos MF1B fold {fb - VDD} vbpf] \
     [pmos MF1A fold {fa - VDD} vbpf]] 0 $y]
 set y [row [list \
     [pmos MF2B fold {VDD - fb} vbpf] \
     [pmos MF2A fold {VDD - fa} vbpf] \
+    [pmos MBD1 bias_fold {vbpf - VDD} vbpf] \
     [pmos MF3A fold {fa - VDD} vbpf] \
     [pmos MF3B fold {fb - VDD} vbpf]] 0 [next_row $y]]
 set y [row [list \
     [pmos MF4A fold {VDD - fa} vbpf] \
-    [pmos MBD bias_fold {VDD - vbpf} vbpf] \
+    [pmos MBD2 bias_fold {VDD - vbpf} vbpf] \
+    [pmos MBD3 bias_fold {vbpf - VDD} vbpf] \
     [pmos MF4B fold {fb - VDD} vbpf] \
     [pmos MBE bias_e {VDD vbpc1} vbpc1] \
     [pmos MCA cascode {fa OUTN} vbpc1] \

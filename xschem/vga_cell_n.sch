@@ -14,16 +14,22 @@ T {tails, four series pairs of 8/16 a side at 0.54 uA each
 only about 0.28 V is left below the pair sources at ss and -40 C,
 so area (256 um2 a unit), not overdrive, holds their mismatch and flicker noise} -1040 940 0 0 0.25 0.25 {}
 T {cascodes 4/1 at vbpc1} -610 -800 0 0 0.25 0.25 {}
-T {fold bias, MBF (a tail unit) into MBD (a folding-source unit),
+T {fold bias, MBF[3:0] (four tail units) into MBD[3:0] (four folding-source units),
 so that the fold current tracks the tails over corners
-and each output branch keeps one unit, about 0.54 uA} -2280 -540 0 0 0.25 0.25 {}
+and each output branch keeps one unit, about 0.54 uA
+four in parallel, not one: the common-mode loop returns about 1 uS, so a 1% error
+of vbpf moves the output common mode, and R2's overdrive with it, by about 25 mV,
+and one unit pair gave 1.2 dB of the cell's 1.4 dB maximum-gain sigma} -2280 -540 0 0 0.25 0.25 {}
 T {cascode bias, MBG 2/8 from vbn
 into the 1/20 diode MBE} -1960 -660 0 0 0.25 0.25 {}
-T {fixed sinks MK, 6/16 pair from vbn
-about 0.43 uA, three quarters of a unit
-controlled sinks MS, 1/8 pair from cm_ctl, about 0.12 uA
-a small share, so that its mismatch stays small
-the loop trims the output common mode through MS} -1130 350 0 0 0.25 0.25 {}
+T {fixed sinks MK, 5/16 pair from vbn
+about 0.34 uA, five eighths of a unit
+controlled sinks MS, 1.5/8 pair from cm_ctl, about 0.2 uA
+the loop returns about I(MS)/(n UT): with a quarter of a unit in MS it gave 1 uS,
+and the fold bias error moved the output common mode by up to 34 mV over the corners;
+three eighths give 1.5 times that and keep the loop's phase margin near 60 deg
+(three quarters gave 30 deg, MS's gates slowing cm_out)
+the offset servo takes up MS's own mismatch} -1130 350 0 0 0.25 0.25 {}
 T {R1 halves 1/10 from sa to r1cm to sb on vg1n, partners on vg1nx
 R1 sits near 5/gm at maximum gain} -1100 620 0 0 0.25 0.25 {}
 T {R2, one symmetric element 0.84/12 from OUTN to OUTP on vg2a,
@@ -186,9 +192,9 @@ N 0 540 0 760 {}
 N 0 760 0 820 {}
 N -1160 -1140 1160 -1140 {}
 N -2120 -1140 -2120 -1090 {}
-N -2120 -1030 -2120 -970 {}
+N -2120 -1030 -2120 -970 {bus=true}
 N -2120 -910 -2120 -790 {}
-N -2120 -730 -2120 -670 {}
+N -2120 -730 -2120 -670 {bus=true}
 N -2120 -610 -2120 -590 {}
 N -2180 -1060 -2160 -1060 {}
 N -2180 -1060 -2180 -940 {}
@@ -360,29 +366,29 @@ spiceprefix=X
 C {devices/lab_wire.sym} -420 -140 0 0 {name=l19 sig_type=std_logic lab=ctb}
 C {devices/lab_pin.sym} -140 -70 0 1 {name=l20 sig_type=std_logic lab=vcm}
 C {sky130_fd_pr/nfet_01v8.sym} -760 100 0 0 {name=MKNb
-W=6
+W=5
 L=16
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
-nrd=0.04833 nrs=0.04833
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd=0.058 nrs=0.058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -760 220 0 0 {name=MKNa
-W=6
+W=5
 L=16
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
-nrd=0.04833 nrs=0.04833
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd=0.058 nrs=0.058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -394,29 +400,29 @@ C {devices/lab_pin.sym} -800 220 0 0 {name=l24 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} -670 100 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -670 220 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 70 0 0 {name=MSNb
-W=1
+W=1.5
 L=8
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.435
+pd=3.58
+as=0.435
+ps=3.58
+nrd=0.19333 nrs=0.19333
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -1000 190 0 0 {name=MSNa
-W=1
+W=1.5
 L=8
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.435
+pd=3.58
+as=0.435
+ps=3.58
+nrd=0.19333 nrs=0.19333
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -641,29 +647,29 @@ spiceprefix=X
 C {devices/lab_wire.sym} 340 -140 0 0 {name=l60 sig_type=std_logic lab=cta}
 C {devices/lab_pin.sym} 140 -70 0 0 {name=l61 sig_type=std_logic lab=vcm}
 C {sky130_fd_pr/nfet_01v8.sym} 760 100 0 1 {name=MKPb
-W=6
+W=5
 L=16
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
-nrd=0.04833 nrs=0.04833
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd=0.058 nrs=0.058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 760 220 0 1 {name=MKPa
-W=6
+W=5
 L=16
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
-nrd=0.04833 nrs=0.04833
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd=0.058 nrs=0.058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -675,29 +681,29 @@ C {devices/lab_pin.sym} 800 220 0 1 {name=l65 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 670 100 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 670 220 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 70 0 1 {name=MSPb
-W=1
+W=1.5
 L=8
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.435
+pd=3.58
+as=0.435
+ps=3.58
+nrd=0.19333 nrs=0.19333
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1000 190 0 1 {name=MSPa
-W=1
+W=1.5
 L=8
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.435
+pd=3.58
+as=0.435
+ps=3.58
+nrd=0.19333 nrs=0.19333
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -812,7 +818,7 @@ C {devices/lab_wire.sym} 160 220 0 0 {name=l89 sig_type=std_logic lab=cmx}
 C {devices/opin.sym} 0 820 1 0 {name=p16 lab=r1cm sim_pinnumber=16}
 C {devices/lab_wire.sym} -40 540 0 0 {name=l90 sig_type=std_logic lab=r1cm}
 C {devices/lab_pin.sym} -1160 -1140 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -2140 -1060 0 0 {name=MBDa
+C {sky130_fd_pr/pfet_01v8.sym} -2140 -1060 0 0 {name=MBDa[3:0]
 W=8
 L=20
 nf=1
@@ -826,7 +832,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} -2140 -940 0 0 {name=MBDb
+C {sky130_fd_pr/pfet_01v8.sym} -2140 -940 0 0 {name=MBDb[3:0]
 W=8
 L=20
 nf=1
@@ -840,7 +846,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -2140 -760 0 0 {name=MBFb
+C {sky130_fd_pr/nfet_01v8.sym} -2140 -760 0 0 {name=MBFb[3:0]
 W=8
 L=16
 nf=1
@@ -854,7 +860,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -2140 -640 0 0 {name=MBFa
+C {sky130_fd_pr/nfet_01v8.sym} -2140 -640 0 0 {name=MBFa[3:0]
 W=8
 L=16
 nf=1
@@ -868,8 +874,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_wire.sym} -2120 -990 0 0 {name=l92 sig_type=std_logic lab=bd0}
-C {devices/lab_wire.sym} -2120 -690 0 0 {name=l93 sig_type=std_logic lab=bf0}
+C {devices/lab_wire.sym} -2120 -990 0 0 {name=l92 sig_type=std_logic lab=bd[3:0]}
+C {devices/lab_wire.sym} -2120 -690 0 0 {name=l93 sig_type=std_logic lab=bf[3:0]}
 C {devices/lab_pin.sym} -2120 -590 3 0 {name=l94 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} -2120 -830 0 0 {name=l95 sig_type=std_logic lab=vbpf}
 C {devices/lab_pin.sym} -2050 -1060 0 1 {name=l96 sig_type=std_logic lab=VDD}
