@@ -1,7 +1,7 @@
 frictiongain datasheet
 ======================
 
-frictiongain amplifies a differential vibration signal with a gain set by one control voltage, VCTRL. The gain in dB rises linearly with VCTRL, from about -13 dB at 0.9 V to about +34 dB at 1.5 V at tt, and the whole chain draws 54 uW. Two slow servos null each cell's output offset, so the chain passes no DC: its high-pass corner sits under 1 Hz and 10 Hz is untouched. It runs from 1.62 V to 1.98 V at -40 C to 105 C. It is built in SKY130 from nfet_01v8 and pfet_01v8 devices, the kit's res_high_po and res_xhigh_po resistors and its MIM capacitors.
+frictiongain amplifies a differential vibration signal with a gain set by one control voltage, VCTRL. The gain in dB rises linearly with VCTRL, from about -13 dB at 0.9 V to about +34 dB at 1.5 V at tt, and the whole chain draws 57 uW. Two slow servos null each cell's output offset, so the chain passes no DC: its high-pass corner sits under 1 Hz and 10 Hz is untouched. It runs from 1.62 V to 1.98 V at -40 C to 105 C. It is built in SKY130 from nfet_01v8 and pfet_01v8 devices, the kit's res_high_po and res_xhigh_po resistors and its MIM capacitors.
 
 Two folded-cascode gain cells are cascaded. In each cell a triode MOS device R1 degenerates the input pair and a triode MOS device R2 loads the outputs, and the two are driven by opposite control lines. A control splitter turns VCTRL into the gate lines, and a bias generator runs every block from a 1 uA bench current. An offset servo around each cell senses the cell's outputs, integrates their difference on 36 pF and returns a small correcting current into the same outputs.
 
@@ -36,7 +36,7 @@ Ports
 ============ ========= =============================================== ==================================================
 Port         Direction Level                                           Limits and notes
 ============ ========= =============================================== ==================================================
-VDD, VSS     supply    1.62 V to 1.98 V, 0 V                           53.7 uW at 1.8 V, tt (at most 60 uW)
+VDD, VSS     supply    1.62 V to 1.98 V, 0 V                           56.7 uW at 1.8 V, tt (at most 60 uW)
 INP, INN     input     common mode 0.9 V, +/-50 mV                     up to 200 mVpp differential at minimum gain,
                                                                        DC-coupled; the benches drive them through 1 kohm
 OUTP, OUTN   output    common mode 0.40 V (vcm), within 25 mV          400 mVpp differential at maximum gain;
@@ -78,7 +78,7 @@ Each NMOS element has a partner device. In the first cell the partner is the siz
 
 .. image:: img/gain_law.png
 
-The deviation from a least-squares line, over the 36 dB window centred on the mid-range gain, stays within 0.95 dB at every corner (extracted) and within 0.95 dB in the model.
+The deviation from a least-squares line, over the 36 dB window centred on the mid-range gain, stays within 1.17 dB at every corner (extracted, worst at ss_cold) and within 1.16 dB in the model.
 
 .. image:: img/linearity.png
 
@@ -98,20 +98,20 @@ The input-referred noise of the model sums, for each cell, R1's thermal noise ti
 ============================================ ======= ======= ======== ======= ======= =======
 Figure                                       Source  tt      ss_cold  ss_hot  ff_hot  sf_cold
 ============================================ ======= ======= ======== ======= ======= =======
-Largest gain difference, row model_agreement model   0.062   0.147    0.135   0.060   0.095
-Gain at maximum control (dB)                 model   33.72   35.91    34.07   30.19   31.87
-                                             extr.   33.66   35.76    34.07   30.21   31.78
-Gain range (dB)                              model   46.33   48.18    43.65   41.40   46.67
-                                             extr.   46.32   47.98    43.79   41.49   46.55
-Deviation from the dB-linear fit (dB)        model   0.634   0.956    0.759   0.714   0.719
-                                             extr.   0.614   0.969    0.727   0.696   0.736
-Input noise, 10 Hz to 20 kHz (uVrms)         model   20.78   16.82    33.93   27.24   16.40
-                                             extr.   20.82   16.88    34.05   27.37   16.45
+Largest gain difference, row model_agreement model   0.069   0.149    0.153   0.050   0.108
+Gain at maximum control (dB)                 model   33.70   35.52    33.04   30.75   33.23
+                                             extr.   33.64   35.37    33.02   30.78   33.12
+Gain range (dB)                              model   46.65   46.20    43.23   42.44   44.91
+                                             extr.   46.66   46.02    43.36   42.52   44.77
+Deviation from the dB-linear fit (dB)        model   0.593   1.163    0.752   0.640   0.931
+                                             extr.   0.572   1.171    0.720   0.624   0.950
+Input noise, 10 Hz to 20 kHz (uVrms)         model   20.61   16.43    33.85   27.31   15.57
+                                             extr.   20.83   16.64    34.18   27.58   15.68
 ============================================ ======= ======= ======== ======= ======= =======
 
-At tt the model's noise budget at maximum gain is, in uVrms: first cell tails 12.3, first cell outputs (folding sources and sinks) 12.0, first cell R1 7.3, first cell pair 6.6, first cell R2 2.2, second cell 6.0 in all, source resistance 0.8.
+At tt the model's noise budget at maximum gain is, in uVrms: first cell tails 12.1, first cell outputs (folding sources and sinks) 11.8, first cell R1 7.2, first cell pair 6.6, first cell R2 2.2, second cell 6.0 in all, source resistance 0.8.
 
-At a 1 mV control step the model's deviation from the dB-linear fit stays within 1.16 dB at every corner and crossing (worst at ss, 1.62 V, -40 C with low poly), and within 1.00 dB in each of 200 mismatch samples at tt. doc/model_records.rst lists both, from ``make model-records`` on this state of the project. The noise budget above is from the model run of the sign-off (model bench, tt) on the rebuilt design.
+At a 1 mV control step the model's deviation from the dB-linear fit stays within 1.36 dB at every corner and crossing (worst at ss, 1.62 V, -40 C with low poly), and within 0.78 dB in each of 200 mismatch samples at tt. doc/model_records.rst lists both, from ``make model-records`` on this state of the project. The noise budget above is from the model run of the sign-off (model bench, tt) on the rebuilt design.
 
 Results
 -------
@@ -121,27 +121,27 @@ Every row below is from transistors with the first cell extracted (*extracted*),
 ================================================== ================ ======= ======== ======= ======= =======
 Row                                                Limit            tt      ss_cold  ss_hot  ff_hot  sf_cold
 ================================================== ================ ======= ======== ======= ======= =======
-Gain at maximum control (dB)                       at least 26      33.7    35.8     34.1    30.2    31.8
-Gain range (dB)                                    at least 40      46.3    48.0     43.8    41.5    46.5
-Deviation from the dB-linear fit (dB)              at most 1.5      0.61    0.97     0.73    0.70    0.74
--3 dB bandwidth at maximum gain (kHz)              at least 40      70.2    82.5     45.8    59.0    89.7
-THD, 400 mVpp out, maximum gain (%)                at most 1        0.65    0.70     0.84    0.82    0.51
-THD, 400 mVpp out, VCTRL = 1.2 V (%)               at most 1        0.42    1.17     0.64    0.85    2.12
-THD, 200 mVpp in, minimum gain (%)                 at most 1        0.43    0.81     0.34    0.26    0.97
-Input noise, 10 Hz to 20 kHz (uVrms)               at most 50       20.8    16.9     34.1    27.4    16.5
-Phase margin, first cell's loop (deg)              at least 50      78.6    76.4     78.9    83.5    79.9
-Phase margin, second cell's loop (deg)             at least 50      70.4    72.4     70.3    67.3    71.5
-Start-up settling (us)                             at most 1000     70.8    68.0     74.6    73.8    70.9
-Output common-mode error, either cell (mV)         at most 25       7.6     14.6     4.9     16.0    34.4
-Transient gain span (dB)                           at least 40      46.2    47.8     43.6    41.4    46.4
-Servo high-pass corner (Hz)                        at most 1        0.53    0.44     0.44    0.77    0.57
-Gain at 10 Hz below gain at 1 kHz (dB)             at most 0.5      -0.05   -0.04    -0.06   -0.06   -0.03
-Servo settling from power-up (s)                   at most 2        0.38    1.62     0.54    0.24    0.33
-Model against transistors (dB)                     at most 1        0.06    0.15     0.13    0.06    0.10
-Supply power (uW)                                  at most 60       53.7
+Gain at maximum control (dB)                       at least 26      33.6    35.4     33.0    30.8    33.1
+Gain range (dB)                                    at least 40      46.7    46.0     43.4    42.5    44.8
+Deviation from the dB-linear fit (dB)              at most 1.5      0.57    1.17     0.72    0.62    0.95
+-3 dB bandwidth at maximum gain (kHz)              at least 40      69.4    89.5     45.9    56.2    103.4
+THD, 400 mVpp out, maximum gain (%)                at most 1        0.67    0.53     0.89    0.91    0.48
+THD, 400 mVpp out, VCTRL = 1.2 V (%)               at most 1        0.52    0.79     0.84    0.98    1.37
+THD, 200 mVpp in, minimum gain (%)                 at most 1        0.50    0.79     0.39    0.33    0.93
+Input noise, 10 Hz to 20 kHz (uVrms)               at most 50       20.8    16.6     34.2    27.6    15.7
+Phase margin, first cell's loop (deg)              at least 50      62.5    60.8     61.9    67.3    64.1
+Phase margin, second cell's loop (deg)             at least 50      70.2    72.0     70.0    66.8    71.3
+Start-up settling (us)                             at most 1000     60.2    62.4     64.2    58.6    60.4
+Output common-mode error, either cell (mV)         at most 25       6.4     17.5     4.3     10.8    26.3
+Transient gain span (dB)                           at least 40      46.5    45.8     43.2    42.4    44.6
+Servo high-pass corner (Hz)                        at most 1        0.53    0.42     0.42    0.81    0.56
+Gain at 10 Hz below gain at 1 kHz (dB)             at most 0.5      -0.05   -0.04    -0.06   -0.06   -0.04
+Servo settling from power-up (s)                   at most 2        0.38    1.63     0.55    0.23    0.35
+Model against transistors (dB)                     at most 1        0.07    0.15     0.15    0.05    0.11
+Supply power (uW)                                  at most 60       56.7
 ================================================== ================ ======= ======== ======= ======= =======
 
-THD at maximum gain meets its limit at every corner, and the THD bench holds the output at 400 mVpp within 0.1% everywhere. At maximum gain the first cell gives 0.41% to 0.55% of it and the second cell the rest, so no corner rests on one cell cancelling the other. THD at 400 mVpp and VCTRL = 1.2 V, a row of the project's own because an AGC loop holds the output at its set level at every gain, misses at ss_cold and sf_cold, and the first cell's common mode sits 34.4 mV low at sf_cold. Both stand in signoff/pending (doc/failures.rst). The bandwidth at ss_hot meets its row by 14.5%. It was 49.6 kHz before the servos, whose 16/4 sense pairs load each cell's outputs with their gates. With both servos closed the chain is a high-pass whose corner stays under 0.8 Hz at every corner, and its gain at 10 Hz is within 0.07 dB of its gain at 1 kHz. After power-up the output offset settles within 5 mV of its final value in 0.24 s (ff_hot) to 1.62 s (ss_cold). After an input overload that drives the servos to their ends, expect a recovery of the same order: the two servos are cascaded first-order high-passes.
+THD at maximum gain meets its limit at every corner, and the THD bench holds the output at 400 mVpp within 0.1% everywhere. THD at 400 mVpp and VCTRL = 1.2 V, a row of the project's own because an AGC loop holds the output at its set level at every gain, misses at sf_cold. The common-mode error misses at sf_cold in the second cell, whose input tails run out of headroom when the first cell's output common mode sits at vcm. Both stand in signoff/pending (doc/failures.rst). The bandwidth at ss_hot meets its row by 14.8%. It was 49.6 kHz before the servos, whose 16/4 sense pairs load each cell's outputs with their gates. With both servos closed the chain is a high-pass whose corner stays under 0.82 Hz at every corner, and its gain at 10 Hz is within 0.07 dB of its gain at 1 kHz. After power-up the output offset settles within 5 mV of its final value in 0.23 s (ff_hot) to 1.63 s (ss_cold). After an input overload that drives the servos to their ends, expect a recovery of the same order: the two servos are cascaded first-order high-passes.
 
 Mismatch
 ~~~~~~~~
@@ -151,36 +151,35 @@ Each row below is judged in 20 fixed-seed samples (extracted), at tt and, where 
 ============================================ ================ ============================ ============================
 Figure                                       Limit            CI's draw                    Second draw (seed 2)
 ============================================ ================ ============================ ============================
-Gain at maximum control, tt (dB)             at least 26      29.0 to 37.4 (sigma 2.05)    29.9 to 37.6 (sigma 2.01)
-Gain at maximum control, ss_hot (dB)         at least 26      29.7 to 37.4 (sigma 1.89)
-Gain at maximum control, ff_hot (dB)         at least 26      26.3 to 33.0 (sigma 1.67)    27.2 to 33.3 (sigma 1.62)
-Gain range, tt (dB)                          at least 40      43.1 to 48.6 (sigma 1.45)    44.5 to 48.7 (sigma 1.37)
-Gain range, ss_hot (dB)                      at least 40      40.6 to 45.7 (sigma 1.32)
-Gain range, ff_hot (dB)                      at least 40      39.2 to 42.8 (sigma 1.02)    40.3 to 43.0 (sigma 0.96)
-                                                              2 of 20 under, missed
-Deviation from the dB-linear fit, tt (dB)    at most 1.5      0.48 to 0.72                 0.53 to 0.75
-Output offset at maximum gain, tt (mV)       +/-100           -1.7 to +7.2 (sigma 2.0)     -3.4 to +4.5 (sigma 2.1)
-Output offset at maximum gain, ss_hot (mV)   +/-100           -0.4 to +8.4 (sigma 1.9)
-Output offset at maximum gain, ff_hot (mV)   +/-100           -0.5 to +8.0 (sigma 1.9)     -1.6 to +5.4 (sigma 1.8)
-THD at maximum gain, tt                      at most 1%       0.51% to 0.97%, none over    0.51% to 0.96%, none over
-THD at maximum gain, ss_hot                  at most 1%       0.73% to 1.06%, 1 over,
+Gain at maximum control, tt (dB)             at least 26      30.8 to 36.3 (sigma 1.26)    30.8 to 35.9 (sigma 1.43)
+Gain at maximum control, ss_hot (dB)         at least 26      30.4 to 35.3 (sigma 1.15)
+Gain at maximum control, ff_hot (dB)         at least 26      28.5 to 33.0 (sigma 1.05)    28.4 to 32.7 (sigma 1.19)
+Gain range, tt (dB)                          at least 40      44.4 to 48.3 (sigma 1.13)    44.6 to 48.1 (sigma 1.13)
+Gain range, ss_hot (dB)                      at least 40      41.3 to 44.7 (sigma 1.04)
+Gain range, ff_hot (dB)                      at least 40      40.8 to 43.8 (sigma 0.88)    41.0 to 43.7 (sigma 0.83)
+Deviation from the dB-linear fit, tt (dB)    at most 1.5      0.38 to 0.63                 0.40 to 0.63
+Output offset at maximum gain, tt (mV)       +/-100           -4.5 to +5.0 (sigma 2.1)     -5.7 to +4.8 (sigma 2.2)
+Output offset at maximum gain, ss_hot (mV)   +/-100           -1.4 to +6.2 (sigma 1.9)
+Output offset at maximum gain, ff_hot (mV)   +/-100           -2.1 to +5.6 (sigma 1.8)     -3.6 to +5.8 (sigma 1.9)
+THD at maximum gain, tt                      at most 1%       0.59% to 0.83%, none over    0.58% to 0.83%, none over
+THD at maximum gain, ss_hot                  at most 1%       0.80% to 1.05%, 2 over,
                                                               missed
 ============================================ ================ ============================ ============================
 
-The output offset servos hold the output offset within 8.5 mV in every sample. What is left of THD in mismatch is the third harmonic of the two R2 elements, whose floors move with the gate lines: the sample that misses at ss_hot carries 1.01% of third harmonic and 0.31% of second. The gate lines vary with a sigma of about 9 mV to 10 mV (split bench, 20 samples at tt, run before the second cell's output stage was rebuilt), which the first cell's R2 at its floor turns into a maximum-gain sigma of about 2 dB. The range at ff_hot and THD at ss_hot in mismatch stand in signoff/pending (doc/failures.rst). THD at VCTRL = 1.2 V has no mismatch row. In the same 20 samples it is 0.17% to 1.59% at tt.
+The output offset servos hold the output offset within 6.3 mV in every sample. The maximum-gain sigma comes from the R2 floors, which move with the gate lines and with the first cell's output common mode, R2's source. The fold bias of four stacks, the stronger common-mode loop of the first cell and the degenerated NMOS copies of the splitter took it from 2.05 dB to 1.26 dB at tt (doc/failures.rst). What is left of THD in mismatch is the third harmonic of the two R2 elements: THD at maximum gain at ss_hot is 0.89% on nominal devices, and two samples of 20 go over 1%, which stands in signoff/pending. THD at VCTRL = 1.2 V has no mismatch row. In the second draw at tt it is 0.34% to 1.02%.
 
 The project also holds the overdrive floors of the plan as rows of its own, measured by the splitter bench from the simulated gds of a copy of each triode device (extracted):
 
 ================================================ =========== ======= ======== ======= ======= =======
 Device and end                                   Floor       tt      ss_cold  ss_hot  ff_hot  sf_cold
 ================================================ =========== ======= ======== ======= ======= =======
-R1 at minimum gain (V)                           0.15        0.154   0.124    0.158   0.180   0.122
-R1p at minimum gain (V)                          0.10        0.140   0.115    0.148   0.156   0.104
-First cell's R2 at maximum gain (V)              0.10        0.084   0.069    0.090   0.105   0.086
-Second cell's R2 at maximum gain (V)             0.25        0.222   0.206    0.205   0.232   0.191
-R1 at maximum gain (V), row r1_top               at least    0.565   0.512    0.505   0.583   0.504
+R1 at minimum gain (V)                           0.15        0.151   0.131    0.158   0.172   0.130
+R1p at minimum gain (V)                          0.10        0.138   0.124    0.144   0.151   0.121
+First cell's R2 at maximum gain (V)              0.10        0.085   0.071    0.095   0.102   0.077
+Second cell's R2 at maximum gain (V)             0.25        0.233   0.242    0.211   0.237   0.260
+R1 at maximum gain (V), row r1_top               at least    0.569   0.522    0.507   0.575   0.514
                                                  0.45
-Supply less the highest NMOS line (mV)           120         308     146      177     474     172
+Supply less the highest NMOS line (mV)           120         305     141      175     480     163
 ================================================ =========== ======= ======== ======= ======= =======
 
 Curves
@@ -198,13 +197,13 @@ THD at maximum gain against the differential output level, at tt and ss_hot. Thi
 
 .. image:: img/thd_levels.png
 
-At 400 mVpp the sweep gives 0.65% at tt and 0.84% at ss_hot, the same as the thd bench. The plot is from ``make plots`` on this state of the project.
+At 400 mVpp the sweep gives 0.67% at tt and 0.89% at ss_hot, the same as the thd bench. The plot is from ``make plots`` on this state of the project.
 
 THD at 400 mVpp out against gain, as an AGC loop would hold the output, at tt and at sf_cold, the worst corner for it. ``make plots`` runs it as ``signoff sim crossings/frictiongain.crossings.toml thd_gain --corner tt,sf_cold`` (benches/thd_gain.sp, extracted), with VCTRL from 1.1 V to 1.5 V. Below about 5 dB of gain the input exceeds the 200 mVpp that the specification names at minimum gain:
 
 .. image:: img/thd_gain.png
 
-At sf_cold THD exceeds 1% below about 15 dB of gain (2.11% at VCTRL = 1.2 V), which is the open row thd_mid_gain (doc/failures.rst).
+At sf_cold THD exceeds 1% below about 12 dB of gain (1.37% at VCTRL = 1.2 V), which is the open row thd_mid_gain (doc/failures.rst).
 
 The low-frequency response at maximum gain with both offset servos closed, at tt, ss_hot and ff_hot, the fastest corner (servo bench, extracted):
 
@@ -217,13 +216,13 @@ bias_gen
     Takes IBIAS into four diode-connected P units and gives the unit gate lines vbn and vbp (0.5 uA in an nfet W=2 L=8 or a pfet W=4 L=8) and the wide-swing cascode lines vbnc and vbpc. vcm (0.40 V) is VREF divided by three in res_high_po. It is sized for 3.0 uA from VDD, including IBIAS.
 
 ctrl_split
-    An NMOS pair degenerated by 456 kohm of poly steers (VCTRL - VREF)/Rs between its halves. The drains fold through PMOS sources and cascodes into NMOS mirrors, which keeps them near VDD - 0.2 V over the whole control range. Mirrored copies of the steered current flow through a poly resistor per line into a diode-connected replica of the line's device. The replicas sit at the device's own source potential: the midpoint of R1 for vg1n, a copy of vcm for vg2a and vg2b, and a replica of the second pair's source for vg1p. Every current in the lines is referred to a poly resistor, so each line's offset from its replica is a resistor ratio. The voltage across that resistor is vcm less the difference of two PMOS source-gate voltages at densities about 25 to 1, a step that grows with temperature. The line offsets therefore shrink when hot and grow when cold, which offsets the replicas' own overdrive, itself proportional to temperature. Every unit mirror is W=5 L=20 (NMOS) or W=10 L=20 (PMOS), because each line copies about ten of them and a 1% error in one unit moves a line by about 4 mV. The local PMOS line vbpr, which every fold source and offset source copies, comes from four units under a cascode at vbpc, so that it sees the fold sources' own drain voltage.
+    An NMOS pair degenerated by 456 kohm of poly steers (VCTRL - VREF)/Rs between its halves. The drains fold through PMOS sources and cascodes into NMOS mirrors, which keeps them near VDD - 0.2 V over the whole control range. Mirrored copies of the steered current flow through a poly resistor per line into a diode-connected replica of the line's device. The replicas sit at the device's own source potential: the midpoint of R1 for vg1n, a copy of vcm for vg2a and vg2b, and a replica of the second pair's source for vg1p. Every current in the lines is referred to a poly resistor, so each line's offset from its replica is a resistor ratio. The voltage across that resistor is vcm less the difference of two PMOS source-gate voltages at densities about 25 to 1, a step that grows with temperature. The line offsets therefore shrink when hot and grow when cold, which offsets the replicas' own overdrive, itself proportional to temperature. Every unit mirror is W=5 L=20 (NMOS) or W=10 L=20 (PMOS), because each line copies about ten of them and a 1% error in one unit moves a line by about 4 mV. The local PMOS line vbpr, which every fold source and offset source copies, comes from four units under a cascode at vbpc, so that it sees the fold sources' own drain voltage. Every NMOS copy of the local line vbnr, and its diode, stands on 250 kohm of poly (about 0.1 V), which cuts each copy's threshold error and its drain-voltage error about 2.5 times, so the lines' floors move about half as far over temperature as without it.
 
 dc_servo
-    One around each cell. A PMOS pair (W=16 L=4, n-wells on its common source) on a 20 nA tail senses the cell's outputs. Its NMOS loads (W=48 L=4) divide the pair current by about 700 into stacks of three W=1 L=20 devices, and PMOS and NMOS mirrors, each a stack of four W=1 L=20, integrate the difference on C1, 36 pF of MIM from the integrator node to vcm, so the node starts at vcm at power-up. A PMOS pair (W=24 L=1) with 5.9 Mohm of xhigh poly between its split 41 nA tails returns up to 41 nA a side into the cell's outputs, and two equal NMOS sinks take the tails' current back, so no common-mode current reaches the cell. The tails copy a device held at their own drain voltage by a replica of the correcting pair. Every mirror is long and narrow: long for a servo input offset of about 1.7 mV sigma, narrow for little junction leakage at the integrator node when hot. The chain's high-pass corner is 0.44 Hz to 0.77 Hz over the corners, and after power-up the output settles within 5 mV of its final offset in at most 1.7 s (servo bench). The servos are not laid out.
+    One around each cell. A PMOS pair (W=16 L=4, n-wells on its common source) on a 20 nA tail senses the cell's outputs. Its NMOS loads (W=48 L=4) divide the pair current by about 700 into stacks of three W=1 L=20 devices, and PMOS and NMOS mirrors, each a stack of four W=1 L=20, integrate the difference on C1, 36 pF of MIM from the integrator node to vcm, so the node starts at vcm at power-up. A PMOS pair (W=24 L=1) with 5.9 Mohm of xhigh poly between its split 41 nA tails returns up to 41 nA a side into the cell's outputs, and two equal NMOS sinks take the tails' current back, so no common-mode current reaches the cell. The tails copy a device held at their own drain voltage by a replica of the correcting pair. Every mirror is long and narrow: long for a servo input offset of about 1.7 mV sigma, narrow for little junction leakage at the integrator node when hot. The chain's high-pass corner is 0.42 Hz to 0.81 Hz over the corners, and after power-up the output settles within 5 mV of its final offset in at most 1.7 s (servo bench). The servos are not laid out.
 
 vga_cell_n
-    NMOS pair (two W=64 L=4 per side, 2.2 uA a side) on split tails, R1 (W=1 L=10 halves with partners) between the sources, folding PMOS sources 40 um long, PMOS cascodes and output sinks from vbn. Each current source is sized for mismatch and flicker noise: tails of four series pairs W=8 L=16 a side, folding sources of five series pairs W=8 L=20 a side fed from a copy of a tail unit, so that the output branch stays one tail unit (0.54 uA) over the corners. The common-mode loop senses both outputs against vcm with two PMOS pairs and trims a fifth of the output sink current through a small series-pair sink.
+    NMOS pair (two W=64 L=4 per side, 2.2 uA a side) on split tails, R1 (W=1 L=10 halves with partners) between the sources, folding PMOS sources 40 um long, PMOS cascodes and output sinks from vbn. Each current source is sized for mismatch and flicker noise: tails of four series pairs W=8 L=16 a side, folding sources of five series pairs W=8 L=20 a side fed from four copies of a tail unit into four copies of a folding source, so that the output branch stays one tail unit (0.54 uA) over the corners. The common-mode loop senses both outputs against vcm with two PMOS pairs and trims three eighths of the output sink current through a series-pair sink (W=1.5 L=8), beside a fixed series-pair sink (W=5 L=16) from vbn. The loop returns about 1.5 uS a side, which holds the output common mode within 11 mV of vcm at every corner.
 
 vga_cell_p
     PMOS pair (W=40 L=1) on split 1 uA tails, R1p (W=1.25 L=3.5 halves) between the sources, NMOS folding sinks (three W=8 L=8 units a side), cascodes W=8 L=2 in weak inversion, PMOS cascoded output sources, and R2 as a chain of 24 devices W=0.84 L=3.3 with a partner chain W=3.36. The cascodes take their gate from a local replica, a vbp unit into a copy of the cascode standing on 290 kohm of poly, so the fold sits at 0.13 V to 0.16 V at every corner and the cascode keeps its saturation at the output's negative peak. Every folding sink is on the common-mode loop. Its loop diode is one sink unit held at the sinks' own drain voltage by a cascode copy, so the loop needs no correction current. The sense pairs (W=32 L=1) sit on split tails with 2.4 Mohm of poly between them, which keeps them linear over the swing and puts the crossover near 130 kHz.
@@ -231,7 +230,7 @@ vga_cell_p
 Layout of the first cell
 ------------------------
 
-layout/vga_cell_n.tcl places the kit's devices through Magic's generators and wires them, and ``make layout`` writes build/layout/vga_cell_n.gds. The cell is 193.1 um by 118.6 um. The input pair is a common-centroid quad with dummies, R1 and R2 are interdigitated with their partners and dummies, the tails and folding sources of the two sides are interleaved, and R2 sits in an isolated p-well on deep n-well tied to vcm. Every port is labelled on metal4. ``signoff run signoff/vga_cell_n.toml`` passes DRC in both decks and LVS, and the extracted cell, loaded by the second cell and its own offset servo, has a bandwidth at maximum gain of 470 kHz at tt, 473 kHz at ss_cold and 483 kHz at ff_hot (at least 160 kHz). Its bench drives the cell from the real bias generator and splitter at VCTRL = 1.5 V, so the gate lines follow the corner.
+layout/vga_cell_n.tcl places the kit's devices through Magic's generators and wires them, and ``make layout`` writes build/layout/vga_cell_n.gds. The cell is 234.5 um by 115.6 um. The input pair is a common-centroid quad with dummies, R1 and R2 are interdigitated with their partners and dummies, the tails and folding sources of the two sides are interleaved, the four fold-bias copies of a tail unit stand at both ends of the two tail rows and the four fold-bias diodes among the folding sources, and R2 sits in an isolated p-well on deep n-well tied to vcm. Every port is labelled on metal4. ``signoff run signoff/vga_cell_n.toml`` passes DRC in both decks and LVS, and the extracted cell, loaded by the second cell and its own offset servo, has a bandwidth at maximum gain of 457 kHz at tt, 462 kHz at ss_cold and 443 kHz at ff_hot (at least 160 kHz). Its bench drives the cell from the real bias generator and splitter at VCTRL = 1.5 V, so the gate lines follow the corner.
 
 .. image:: img/vga_cell_n_layout.png
 

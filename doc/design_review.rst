@@ -336,7 +336,7 @@ The resized splitter was run with ``signoff sim`` in the CI's 20 samples at tt, 
    * - O1
      - ff_hot is the corner where the range (41.6 dB) and the maximum gain (31.3 dB) are least on nominal devices, and it had no mismatch row. The CI's draw there gave 38.9 dB to 42.8 dB of range, 3 of 20 under 40 dB.
      - serious
-     - The twins range_mismatch_ff_hot, gain_max_mismatch_ff_hot and offset_max_gain_ff_hot run in CI. The range is not yet raised: the CI's draw now gives 39.2 dB to 42.8 dB, 2 of 20 under 40 dB, and a second draw (seed 2) 40.3 dB to 43.0 dB. The first cell has 4.3 dB less range at ff_hot than at tt, 2.5 dB of it at maximum gain and 1.8 dB at minimum, because its R2 and R1 floors are highest there (scratch AC run of each cell). By the corners and crossings, temperature takes most of it (48.0 dB at ss_cold, 43.8 dB at ss_hot), fast devices about 1.6 dB and low poly about 0.7 dB, and the supply none (42.2 dB at ff and 105 C at both 1.62 V and 1.98 V) (doc/failures.rst, range at ff_hot). A flatter temperature course of the floors needs the lines centred again and was not done. range_mismatch_ff_hot stands in signoff/pending.
+     - The twins range_mismatch_ff_hot, gain_max_mismatch_ff_hot and offset_max_gain_ff_hot run in CI. The range is not yet raised: the CI's draw now gives 39.2 dB to 42.8 dB, 2 of 20 under 40 dB, and a second draw (seed 2) 40.3 dB to 43.0 dB. The first cell has 4.3 dB less range at ff_hot than at tt, 2.5 dB of it at maximum gain and 1.8 dB at minimum, because its R2 and R1 floors are highest there (scratch AC run of each cell). By the corners and crossings, temperature takes most of it (48.0 dB at ss_cold, 43.8 dB at ss_hot), fast devices about 1.6 dB and low poly about 0.7 dB, and the supply none (42.2 dB at ff and 105 C at both 1.62 V and 1.98 V) (doc/failures.rst, range at ff_hot). Later, every NMOS copy of vbnr in the splitter was put on 0.1 V of poly degeneration, which flattens the floors over temperature, and the first cell's common-mode loop was made stronger (doc/failures.rst, range at ff_hot). The range at ff_hot is now 42.5 dB on nominal devices, 40.8 dB to 43.8 dB on the CI's draw and 41.0 dB to 43.7 dB on the second draw. range_mismatch_ff_hot is met.
      - rows range_mismatch_ff_hot and gain_max_mismatch_ff_hot
    * - O2
      - offset_max_gain went back into signoff/pending after a new draw gave -129 mV in one sample. Its sigma of 30 mV to 39 mV against +/-100 mV was never a margin.
@@ -351,13 +351,50 @@ The resized splitter was run with ``signoff sim`` in the CI's 20 samples at tt, 
    * - O4
      - THD at maximum gain in mismatch was over 1% in 14 of 20 samples at tt (worst 6.45%) and 9 of 20 on another draw.
      - moderate
-     - With the servos: 0.51% to 0.97% at tt on the CI's draw and 0.51% to 0.96% on the second draw (seed 2), none over 1%, and 0.73% to 1.06% at ss_hot, one over 1% (thd bench, 20 samples).
+     - With the servos: 0.51% to 0.97% at tt on the CI's draw and 0.51% to 0.96% on the second draw (seed 2), none over 1%, and 0.73% to 1.06% at ss_hot, one over 1% (thd bench, 20 samples). With the changes of O5: 0.59% to 0.83% at tt and 0.58% to 0.83% on the second draw, and 0.80% to 1.05% at ss_hot, two over 1%, which stays in signoff/pending.
      - rows thd_max_gain_mismatch and thd_max_gain_mismatch_ss_hot
    * - O5
      - The gate lines still carry about 10 mV of sigma, which the first cell's R2 at its floor turns into 1.41 dB of maximum-gain sigma.
      - moderate
-     - Not fixed. The chain's maximum-gain sigma at tt is 2.05 dB on the CI's draw and 2.01 dB on the second draw, against a target of 1.5 dB. Degenerated unit mirrors and fewer copy stages in the splitter (S1 above) remain the next step.
+     - A budget with a 1 mV source in series with every gate showed that the first cell's common-mode loop, not the lines, gave most of it: its one fold-bias stack moved the output common mode, which is R2's source, by 23 mV per mV. The fold bias is now four stacks, the loop's controlled sinks carry three eighths of the branch, and every NMOS copy of vbnr in the splitter is degenerated (doc/failures.rst, maximum-gain spread from the first cell's common-mode loop). The chain's maximum-gain sigma at tt is 1.26 dB on the CI's draw and 1.43 dB on the second draw, against 2.05 dB and 2.01 dB before.
      - the gain bench's max_db figure in mismatch
+
+Review of the first cell's common-mode loop and the degenerated splitter
+-----------------------------------------------------------------------
+
+The changed first cell (four fold-bias stacks, three eighths of the output branch in the controlled sinks) and the splitter with degenerated NMOS copies were read against the specification and the plan by a reviewer who had no part in them. The review ran on an earlier placement of the four fold-bias units in the layout, the same circuit. It ran the gain, thd, startup, cmloop, ac, noise and power benches at the five corners and some crossings, the gain bench in 20 samples at tt (two draws), ss_cold and ff_hot, the thd bench in 20 samples at ss_hot and ss_cold, 20-seed operating points of both cells' common modes at sf_cold, and scratch operating points for the headroom of every degenerated copy, all with the first cell extracted. DRC and LVS of the final layout, gain in mismatch at ss_hot, THD in mismatch at tt and the servo, function and model benches were left to the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - cm_error misses at sf_cold by 1.3 mV (26.3 mV), now in the second cell. The first cell's common mode rose 25 mV there, which takes the second cell's PMOS input tails to 126 mV of source-drain voltage against about 140 mV of saturation voltage. In 20-seed operating points at sf_cold the second cell's common-mode error is -27.6 mV with a sigma of 12.1 mV, 13 of 20 beyond 25 mV, against -15.5 mV and 4 of 20 with the first cell as it was.
+     - moderate
+     - Not fixed. A low-threshold input pair in the second cell gave +10.9 mV at sf_cold in a scratch copy, but its offset, noise and THD were not run (doc/failures.rst, second cell's common mode at sf_cold). cm_error stands in signoff/pending with this reason. No row judges the common-mode error in mismatch.
+     - row cm_error (pending)
+   * - C2
+     - range_mismatch_ff_hot, thd_max_gain_mismatch_ss_hot and thd_min_gain_input_cm passed on the draw that was reviewed but still stood in signoff/pending.
+     - minor
+     - range_mismatch_ff_hot and thd_min_gain_input_cm are out of signoff/pending: the range at ff_hot is at least 40.8 dB on the CI's draw and 41.0 dB on a second draw, and THD at minimum gain with 0.95 V input common mode at most 0.97% (sf_cold). thd_max_gain_mismatch_ss_hot passed with 0.99% at worst, but the final placement of the fold-bias units drew the first cell again and gave 0.80% to 1.05%, 2 of 20 over, so it stays in signoff/pending.
+     - rows range_mismatch_ff_hot, thd_max_gain_mismatch_ss_hot, thd_min_gain_input_cm
+   * - C3
+     - In the third row of folding sources the two middle bias stacks put the A and B centroids 0.6 of a unit pitch apart, against 0.4 before.
+     - minor
+     - Not changed. It gives output offset only, which the servos take out (sigma 2.1 mV to 2.2 mV at tt on both draws).
+     - rows offset_max_gain and its twins
+   * - C4
+     - THD at minimum gain in 5 samples at sf_cold reached 1.25%, and the deviation from the dB-linear fit in 20 samples at ss_cold reached 1.385 dB against 1.5 dB. Neither has a mismatch row at those corners.
+     - minor
+     - Recorded. The rows thd_min_gain and linearity_mismatch are judged where the specification places mismatch (tt, and the marked twins).
+     - none
+
+What held in the same runs: the first cell's common-mode loop keeps 58.7 deg to 65.0 deg at the corners (60.8 deg to 67.3 deg with the final placement, sign-off run) and 59.8 deg to 65.8 deg at the crossings that were run, with the crossover at 0.83 MHz to 1.0 MHz. The degenerated copies stay saturated, the least margin being MTA at ss_cold with VCTRL = 0.9 V (0.191 V across it against 0.093 V of saturation voltage) and MRK at sf_cold (0.188 V against 0.094 V), and the line headroom is at least 141 mV. The first cell's common mode in 20 seeds at sf_cold has a sigma of 5.3 mV against 14.9 mV before. Bandwidth, noise, power and start-up move by little (45.9 kHz at ss_hot, 34.2 uVrms at ss_hot, 56.7 uW at tt, 56.8 us to 64.2 us).
 
 Review of the output offset servos
 ----------------------------------

@@ -77,7 +77,7 @@ THD at maximum gain above 1% when hot
     The row thd_max_gain is met at every corner. In mismatch it is not (THD in mismatch, below).
 
 Second cell's output runs away at sf_cold
-    At sf, 1.62 V and -40 C, found by the crossings run with the first cell extracted, the second cell's output at maximum gain follows its small-signal gain of 5.3 up to 200 mVpp, but at 400 mVpp one output jumps to 1.15 V and the THD bench's drive correction ends at 115 mVpp. The first cell's common mode also sits 34.6 mV low there, because its output branch falls to 0.86 of a tail unit while the fixed sink stays at 0.75. The cause of the runaway is the second cell's common-mode sense: its PMOS pairs run in weak inversion, linear over only about 70 mV, so at large swings the sensed common mode is wrong, the output common mode rises, R2's overdrive falls and the gain expands. In a scratch run with a poly resistor of 800 kohm between the sources of each sense pair on split tails, the output reached 386 mVpp at sf_cold, but THD at maximum gain rose to 1.97% at tt and 2.53% at ss_hot, because the lower loop gain moves the output common mode that R2 sees. The pairs cannot leave weak inversion, since at ss_cold they sit 1.22 V below the supply with their gates at vcm. The rebuilt common-mode loop below holds the output at sf_cold (400 mVpp, 0.51% THD at maximum gain). The first cell's 34.6 mV common-mode error there is not changed by it and stands in signoff/pending.
+    At sf, 1.62 V and -40 C, found by the crossings run with the first cell extracted, the second cell's output at maximum gain follows its small-signal gain of 5.3 up to 200 mVpp, but at 400 mVpp one output jumps to 1.15 V and the THD bench's drive correction ends at 115 mVpp. The first cell's common mode also sits 34.6 mV low there, because its output branch falls to 0.86 of a tail unit while the fixed sink stays at 0.75. The cause of the runaway is the second cell's common-mode sense: its PMOS pairs run in weak inversion, linear over only about 70 mV, so at large swings the sensed common mode is wrong, the output common mode rises, R2's overdrive falls and the gain expands. In a scratch run with a poly resistor of 800 kohm between the sources of each sense pair on split tails, the output reached 386 mVpp at sf_cold, but THD at maximum gain rose to 1.97% at tt and 2.53% at ss_hot, because the lower loop gain moves the output common mode that R2 sees. The pairs cannot leave weak inversion, since at ss_cold they sit 1.22 V below the supply with their gates at vcm. The rebuilt common-mode loop below holds the output at sf_cold (400 mVpp, 0.51% THD at maximum gain). The first cell's 34.6 mV common-mode error there was taken out later (maximum-gain spread from the first cell's common-mode loop, below).
 
 R1 at maximum gain is 5.2/gm, not 8/gm
     With its partner conducting at maximum gain, R1 comes to 222 kohm against a pair gm of 23.4 uS at tt in the first cut, which is 5.2/gm. The 2/gm term then takes about 2.9 dB off the top of the first cell's law, against 1.9 dB at 8/gm. The redesign for noise kept the ratio, doubling the gm and halving R1. The range still meets its limit at every corner.
@@ -120,10 +120,10 @@ Attempts on the second cell that were not kept
     Degeneration between split tails of the 8/1 sense pairs, without the other changes, took the sense tails out of saturation at ss_cold and gave 2.3% of expansive THD there. A pair current of 1.5 uA a side, to lower the first cell's swing, cut THD at ss_hot by 0.07% but raised it at ss_cold to 1.22%. A 24-device R2 of 1.68/8.5 lowered the element's own distortion further but its channel capacitance took 1.3 dB of gain at tt.
 
 THD at 400 mVpp and VCTRL = 1.2 V when cold (open)
-    An AGC loop holds the output at its set level at every gain, so THD is also judged at 400 mVpp with VCTRL = 1.2 V (rows thd_mid_gain and thd_mid_level). It is 0.44% at tt but 1.18% at ss_cold and 2.13% at sf_cold (scratch run of the thd bench with the first cell extracted). At that control the second cell's gain is only about 2, so the first cell's output swings 190 mVpp, and at sf_cold that output alone carries 1.24% of third harmonic. The second cell adds about 1%. Its partner carries under 0.5 nA there against 224 nA in the main chain, so it is not the cause. A DC sweep at sf_cold puts 11.7% of incremental gain loss at the peak in the first cell and 7.6% in the second, where one half of R1p falls from 0.151 V to 0.107 V of overdrive with 43 mV across it. Which of the first cell's devices gives its part was not separated. The row stands in signoff/pending.
+    An AGC loop holds the output at its set level at every gain, so THD is also judged at 400 mVpp with VCTRL = 1.2 V (rows thd_mid_gain and thd_mid_level). It was 0.44% at tt but 1.18% at ss_cold and 2.13% at sf_cold (scratch run of the thd bench with the first cell extracted). With the first cell's common mode held at vcm (maximum-gain spread from the first cell's common-mode loop, below) it is 0.79% at ss_cold and 1.37% at sf_cold, where the first cell's common mode had sat 34 mV low, and 0.98% at ff_hot (sign-off run). At that control the second cell's gain is only about 2, so the first cell's output swings 190 mVpp, and at sf_cold that output alone carries 1.24% of third harmonic. The second cell adds about 1%. Its partner carries under 0.5 nA there against 224 nA in the main chain, so it is not the cause. A DC sweep at sf_cold puts 11.7% of incremental gain loss at the peak in the first cell and 7.6% in the second, where one half of R1p falls from 0.151 V to 0.107 V of overdrive with 43 mV across it. Which of the first cell's devices gives its part was not separated. The row stands in signoff/pending.
 
 THD in mismatch follows the output offset
-    The CI's twenty samples give THD at maximum gain of 0.58% to 1.62% at tt, 6 of them over 1%, and 0.77% to 2.76% at ss_hot, 15 of them over 1%. In a scratch run of an earlier step of the rebuild the samples that missed carried a second harmonic that the nominal design does not have, 1.36% in the worst, whose output offset was -83 mV. With 94 mV of output offset put in at the input, THD at maximum gain is 2.21% at ss_hot and 2.27% at ff_hot (design review of the second cell's output stage, P3). An offset across R2 turns its cubic term into a second harmonic of about six times the third harmonic times the offset over the peak swing. The output offset has a sigma of 37 mV at tt on the CI's draw, and most of it comes from the two cells' current sources (Output offset sigma above 25 mV, above). With the output offset servos (below) the CI's draw gives 0.51% to 0.97% at tt, none over 1%, and 0.73% to 1.06% at ss_hot, one over 1% (thd bench, 20 samples, first cell extracted). The sample that misses at ss_hot carries 1.01% of third harmonic and 0.31% of second, so what is left is the third harmonic of the two R2 elements, whose overdrive floors move with the gate lines in mismatch (rows r2a_floor and r2b_floor stand in signoff/pending). thd_max_gain_mismatch_ss_hot stays in signoff/pending with that figure.
+    The CI's twenty samples give THD at maximum gain of 0.58% to 1.62% at tt, 6 of them over 1%, and 0.77% to 2.76% at ss_hot, 15 of them over 1%. In a scratch run of an earlier step of the rebuild the samples that missed carried a second harmonic that the nominal design does not have, 1.36% in the worst, whose output offset was -83 mV. With 94 mV of output offset put in at the input, THD at maximum gain is 2.21% at ss_hot and 2.27% at ff_hot (design review of the second cell's output stage, P3). An offset across R2 turns its cubic term into a second harmonic of about six times the third harmonic times the offset over the peak swing. The output offset has a sigma of 37 mV at tt on the CI's draw, and most of it comes from the two cells' current sources (Output offset sigma above 25 mV, above). With the output offset servos (below) the CI's draw gives 0.51% to 0.97% at tt, none over 1%, and 0.73% to 1.06% at ss_hot, one over 1% (thd bench, 20 samples, first cell extracted). The sample that missed at ss_hot carried 1.01% of third harmonic and 0.31% of second, so what was left was the third harmonic of the two R2 elements, whose overdrive floors moved with the gate lines and the first cell's common mode in mismatch. With the degenerated splitter copies and the stronger common-mode loop of the first cell (range at ff_hot, maximum-gain spread from the first cell's common-mode loop, below) the CI's draw gives 0.59% to 0.83% at tt, none over 1%, and a second draw at tt (seed 2) 0.58% to 0.83%. At ss_hot it gives 0.80% to 1.05%, 2 of 20 over 1%. The same circuit with an earlier placement of the first cell's fold-bias units, which drew every device of the cell again, gave 0.81% to 0.99% there, so the margin at ss_hot is not there: THD at maximum gain at ss_hot is 0.89% on nominal devices, and the floors' spread takes the worst samples over. thd_max_gain_mismatch_ss_hot stays in signoff/pending.
 
 Output offset servos
     The output offset in mismatch came from about thirty current sources in each cell (output offset sigma above 25 mV, above), so each cell now has a slow servo (xschem/dc_servo.sch). A PMOS pair senses the cell's outputs, a mirror chain integrates its difference on 36 pF, and a degenerated PMOS pair returns a correcting current of up to 41 nA a side into the same outputs, which equal NMOS sinks balance in common mode. One servo around the whole chain, sensing the output and correcting at the first cell, held the output but left the first cell's output at minus the second cell's input offset, up to 12 mV in a sample. An offset across the first cell's R2 turns its cubic term into second harmonic, about 0.06% per mV, and in scratch runs with ideal servos at ss_hot only nulling both cells' outputs brought the second harmonic under 0.1%. The chain with both servos has its high-pass corner at 0.44 Hz (ss_hot and ss_cold) to 0.77 Hz (ff_hot), its gain at 10 Hz is within 0.07 dB of its gain at 1 kHz, and it settles from power-up within 1.7 s (servo bench at five corners). On the CI's draw the output offset at maximum gain is -1.7 mV to +7.2 mV at tt (sigma 2.0 mV), -0.4 mV to +8.4 mV at ss_hot and -0.5 mV to +8.0 mV at ff_hot, and on a second draw at tt (seed 2) -3.4 mV to +4.5 mV (sigma 2.1 mV), against -130 mV to +61 mV before (gain bench, 20 samples, first cell extracted). The servos' 16/4 sense gates load each cell's outputs: the first cell's own bandwidth at maximum gain fell from 785 kHz to 470 kHz at tt (cell1 bench), and the chain's at ss_hot from 49.6 kHz to 45.8 kHz (ac bench), 14.5% over its limit. An 8/4 sense pair would give back 1.8 kHz at ss_hot for about 0.3 mV more servo offset sigma (scratch runs) and was not taken.
@@ -146,7 +146,7 @@ Output offset under a full-scale signal
 Model 0.54 dB above the transistors with the servos
     The model bench takes the gate lines and each element's source potential from a transient in which VCTRL ramps over 12 ms, far quicker than the servos. At maximum gain the servos still held the correction of minimum gain, the output carried 21.8 mV of offset, and the bench took the second cell's R2 source from OUTP alone, so R2's gates were 10.9 mV low and the model read 0.54 dB high at tt. R2 is symmetric between the outputs, so its source potential is now their midpoint, and the model agrees within 0.06 dB at tt (model bench).
 
-Range at ff_hot (open)
+Range at ff_hot
     ff_hot is the corner with the least range (41.5 dB) and the least maximum gain (30.2 dB) on nominal devices, and in the CI's 20 samples the range falls to 39.2 dB, 2 of them under 40 dB (gain bench, first cell extracted). A scratch AC run that prints each cell's gain puts most of the loss in the first cell, which has 4.3 dB less range at ff_hot than at tt (20.7 dB to -12.8 dB at tt, 18.3 dB to -11.0 dB at ff_hot). The second cell has 1.0 dB less at maximum gain.
 
     The corners and crossings separate the causes (gain bench, nominal devices). Temperature takes the most: 48.0 dB at ss_cold against 43.8 dB at ss_hot. Fast devices take about 1.6 dB more (42.2 dB at ff, 1.62 V, 105 C) and low poly about 0.7 dB (42.2 dB at ff, 1.98 V, 105 C with high poly, against 41.5 dB at ff_hot). The supply takes none: the range at ff and 105 C is 42.2 dB at both 1.62 V and 1.98 V.
@@ -157,4 +157,15 @@ Range at ff_hot (open)
 
     Scratch steps on the split bench, none of them taken: ideal cascodes on MRK, MKUP and MKDN cut the floors' supply dependence by about two thirds but moved every current of the splitter, and its law at ff_hot went to 50.3 dB and -2.4 dB with 4.1 dB of linearity error. A reference with a four times larger density ratio in MRD and MRC (W=4 instead of 16), and so a larger PTAT step, with the reference resistor at 120 um a segment, kept the floors at tt within 6 mV and lowered them at ff_hot from 0.180 V, 0.104 V and 0.249 V to 0.163 V, 0.094 V and 0.220 V. But the second cell's R2 floor then fell from 0.246 V at ss_cold to 0.192 V at ss_hot, where THD at maximum gain (0.84%) would rise by about a fifth. Halving that line's replica width or shortening its resistor shifted its floor by about 50 mV at every corner without changing that fall. No chain bench was run on any of these copies.
 
-    The step that this points to is a residual steered current held to a fixed fraction of the reference at every temperature and supply, with supply-independent mirrors in the splitter, and then each line centred again by its replica width and line resistor. range_mismatch_ff_hot stands in signoff/pending.
+    The residual also carried the NMOS copies' own errors. Every copy of vbnr works at a drain voltage that differs from its diode's and moves with the control and the corner, and when hot it carries more for it: at maximum control MTA carried 0.9% more than its diode MRN at ff_hot and 0.2% at ss_cold (scratch operating points of the split runs). Every NMOS copy of vbnr in the splitter now sits on its own 250 kohm high-poly resistor, about 0.1 V, which raises its output resistance about 2.5 times and cuts its threshold error by the same factor. The residual ML2A at maximum control went from 52.2 nA to 59.6 nA at ss_cold and from 73.4 nA to 69.4 nA at ff_hot, and the partner difference ML2AO less MO2A from -15.0 nA to -8.8 nA at ss_cold, so the floors now move about half as far over temperature. At ff_hot the first cell's R1 floor went from 0.180 V to 0.172 V and its R2 floor from 0.104 V to 0.099 V, at ss_cold from 0.124 V to 0.131 V and from 0.070 V to 0.079 V (split bench, before the change to the first cell's common-mode loop below). The range at ff_hot rose from 41.5 dB to 42.8 dB, at ss_cold it fell from 48.0 dB to 45.6 dB.
+
+    The first cell's output common mode had also sat 16.0 mV above vcm at ff_hot and 34.4 mV below it at sf_cold. That error lowers R2's floor when hot and raises it when cold, so it had been hiding part of the floors' rise. With the stronger common-mode loop below it is 10.8 mV at ff_hot and -9.0 mV at sf_cold, and the range at ff_hot is 42.5 dB on nominal devices. On the CI's draw the range at ff_hot is 40.8 dB to 43.8 dB in 20 samples, and 41.0 dB to 43.7 dB on a second draw (seed 2) (gain bench, first cell extracted), against 39.2 dB to 42.8 dB and 40.3 dB to 43.0 dB before. range_mismatch_ff_hot is met.
+
+Maximum-gain spread from the first cell's common-mode loop
+    With the gate lines resized the chain's maximum gain still had a sigma of 2.05 dB at tt on the CI's draw and 2.01 dB on a second draw, against a target of 1.5 dB. A budget with a 1 mV source in series with each gate (first cell extracted, tt, VCTRL = 1.5 V) gave 1.59 dB of the chain's sigma to the first cell and 1.11 dB to the splitter. Four devices gave almost all of the first cell's part, the one stacked pair of MBF (from vbn) and the one of MBD (the diode that makes vbpf), at 1.5 dB to 2.6 dB per mV each. Their error moves all ten folding sources against the tails, so the output branch gains or loses about 23 nA per mV a side. The common-mode loop returned only about 1 uS a side (10 nA put into each output moved its common mode by 9.9 mV), so the output common mode moved by 23 mV per mV, and with it the source of R2 and R2's overdrive at its floor. The same weak loop gave the common-mode errors of -34.4 mV at sf_cold and +16.0 mV at ff_hot. The fold bias is now four parallel stacks of each (1.7 uA more, 56.7 uW at tt), which halves that error, and the controlled sinks MS carry three eighths of the output branch instead of a quarter (W=1.5, the fixed sinks MK W=5), which raises the loop's return about 1.5 times, since a diode-loaded sense returns about I(MS)/(n UT). On the CI's draw the chain's maximum-gain sigma is now 1.26 dB at tt (1.15 dB at ss_hot, 1.05 dB at ff_hot) and 1.43 dB on a second draw at tt (seed 2), and the first cell's common-mode error is within 10.8 mV at every corner (gain and startup benches, first cell extracted).
+
+First cell's common-mode loop at 30 deg with three quarters in its controlled sinks
+    A first cut gave the controlled sinks three quarters of the output branch (W=3, fixed sinks W=2), which cut the maximum-gain sigma to 0.94 dB at tt, but the phase margin of the first cell's common-mode loop fell from 76 deg to 29 deg at ss_cold, with the crossover at 1.6 MHz. The larger gates of MS load cm_out, whose pole sits near 2 MHz. Shorter sinks (L=4) kept the margin, but against the L=8 diodes their ratio moved, and with the diodes at L=4 as well the stacked sinks still differed from the single diodes, so the output common mode sat 21 mV to 36 mV above vcm (scratch runs). Three eighths (W=1.5) keep 60.8 deg to 67.3 deg over the corners (cmloop bench).
+
+Second cell's common mode at sf_cold (open)
+    With the first cell's output common mode now at vcm also at sf_cold (-9.0 mV against -34.4 mV before), the second cell's output common mode sits 26.3 mV low there, against 25 mV. The second cell's PMOS input pair at sf, 1.62 V and -40 C needs about 1.1 V of source-gate voltage, so its sources sit 0.12 V below the supply and its tails are in triode. Each millivolt on its input common mode then takes tail current, which the loop makes up at a common-mode error of about the same size: 30 nA put into the first cell's outputs moved the first cell's common mode by -8.8 mV and the second cell's by +8.8 mV (scratch transient at sf_cold). In a scratch copy with a low-threshold input pair (pfet_01v8_lvt, same size) the second cell's sources sat at 1.06 V and its common-mode error was +10.9 mV at sf_cold and 0.1 mV at ff_hot. That pair's threshold mismatch is 10.9 mV um against 5.9 mV um, and its offset, noise and THD were not run, so it was not taken. cm_error stands in signoff/pending.

@@ -20,43 +20,43 @@ Linearity at every corner and crossing
      - Linearity (dB)
      - Result
    * - tt
-     - 0.690
+     - 0.634
      - met
    * - ss_cold
-     - 1.028
+     - 1.233
      - met
    * - ss_hot
-     - 0.860
+     - 0.801
      - met
    * - ff_hot
-     - 0.805
+     - 0.742
      - met
    * - ss_hv_cold
-     - 0.676
+     - 0.534
      - met
    * - ff_lv_cold
-     - 0.798
+     - 0.948
      - met
    * - ff_lv_hot
-     - 0.817
+     - 0.786
      - met
    * - sf_cold
-     - 0.816
+     - 1.023
      - met
    * - sf_hot
-     - 0.701
+     - 0.686
      - met
    * - fs_cold
-     - 1.037
+     - 1.164
      - met
    * - fs_hot
-     - 0.942
+     - 0.874
      - met
    * - ss_rclow_cold
-     - 1.158
+     - 1.364
      - met
    * - ff_rchigh_hot
-     - 0.679
+     - 0.628
      - met
 
 Linearity in mismatch at tt
@@ -66,5 +66,5 @@ In mismatch, the gate lines and bias nodes come from the sample's own chain, but
 copies of the triode devices and of the source units take draws of their own, so
 each sample's laws are statistically like the chain's devices, not the same devices.
 
-200 fixed-seed samples: mean 0.692 dB, sigma 0.073 dB, from 0.520 dB to 1.002 dB (sample 31).
+200 fixed-seed samples: mean 0.636 dB, sigma 0.061 dB, from 0.466 dB to 0.777 dB (sample 119).
 Every sample meets the limit.

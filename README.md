@@ -22,7 +22,7 @@ INP/INN  +-v-----v-----v-+     |    |    |
            senses and corrects o1     senses and corrects OUTP/OUTN
 ```
 
-Each NMOS triode element is a main device and a partner device whose gate sits about 0.26 V lower (about 0.34 V lower for the second cell's R2, so that its partner is off at maximum gain), which stretches the conductance range without more overdrive. The PMOS R1p has no partner. Every gate line is centred on a replica of its device and driven by a mirrored copy of the steered current into a poly resistor, with all splitter currents referred to a poly resistor so that each line's offset is a resistor ratio. A Python model of the gain law (scripts/gainlaw.py) takes its parameters from block simulations at each corner and agrees with the transistors within 0.10 dB. The [datasheet](doc/datasheet.rst) gives the ports, the gain law, the model and the curves, and xschem/frictiongain.sym places the amplifier in a schematic of your own.
+Each NMOS triode element is a main device and a partner device whose gate sits about 0.26 V lower (about 0.34 V lower for the second cell's R2, so that its partner is off at maximum gain), which stretches the conductance range without more overdrive. The PMOS R1p has no partner. Every gate line is centred on a replica of its device and driven by a mirrored copy of the steered current into a poly resistor, with all splitter currents referred to a poly resistor so that each line's offset is a resistor ratio. A Python model of the gain law (scripts/gainlaw.py) takes its parameters from block simulations at each corner and agrees with the transistors within 0.16 dB. The [datasheet](doc/datasheet.rst) gives the ports, the gain law, the model and the curves, and xschem/frictiongain.sym places the amplifier in a schematic of your own.
 
 ## Results
 
@@ -30,43 +30,43 @@ Figures come from `signoff run signoff/frictiongain.toml` on this state of the p
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Gain at maximum control | at least 26 dB | 33.7 dB | 30.2 dB (ff_hot) |
-| The same in mismatch, 20 samples | at least 26 dB | worst sample 29.0 dB (sigma 2.05 dB) | worst sample 26.3 dB at ff_hot |
-| Gain range | at least 40 dB | 46.3 dB | 41.5 dB (ff_hot) |
-| The same in mismatch, 20 samples | at least 40 dB | worst sample 43.1 dB | worst sample 40.6 dB at ss_hot; 39.2 dB at ff_hot, 2 of 20 under, missed |
-| Gain range, stretch | 50 dB, not binding | 46.3 dB | 41.5 dB (ff_hot), missed |
-| Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.61 dB | 0.97 dB (ss_cold) |
-| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 0.72 dB | |
-| -3 dB bandwidth at maximum gain | at least 40 kHz | 70.2 kHz | 45.8 kHz (ss_hot) |
-| THD, 400 mVpp out, maximum gain | at most 1% | 0.65% | 0.84% (ss_hot) |
-| The same at 0.85 V and 0.95 V input common mode | at most 1% | 0.69% | 0.85% (ss_hot, 0.95 V) |
-| The same in mismatch, 20 samples | at most 1% | 0.51% to 0.97%, none over | 0.73% to 1.06% at ss_hot, 1 of 20 over, missed |
+| Gain at maximum control | at least 26 dB | 33.6 dB | 30.8 dB (ff_hot) |
+| The same in mismatch, 20 samples | at least 26 dB | worst sample 30.8 dB (sigma 1.26 dB) | worst sample 28.5 dB at ff_hot |
+| Gain range | at least 40 dB | 46.7 dB | 42.5 dB (ff_hot) |
+| The same in mismatch, 20 samples | at least 40 dB | worst sample 44.4 dB | worst sample 41.3 dB at ss_hot, 40.8 dB at ff_hot |
+| Gain range, stretch | 50 dB, not binding | 46.7 dB | 42.5 dB (ff_hot), missed |
+| Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.57 dB | 1.17 dB (ss_cold) |
+| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 0.63 dB | |
+| -3 dB bandwidth at maximum gain | at least 40 kHz | 69.4 kHz | 45.9 kHz (ss_hot) |
+| THD, 400 mVpp out, maximum gain | at most 1% | 0.67% | 0.91% (ff_hot) |
+| The same at 0.85 V and 0.95 V input common mode | at most 1% | 0.69% | 0.93% (ff_hot, 0.95 V) |
+| The same in mismatch, 20 samples | at most 1% | 0.59% to 0.83%, none over | 0.80% to 1.05% at ss_hot, 2 of 20 over, missed |
 | Output level at which THD is judged | 392 mVpp to 408 mVpp | 400.0 mVpp | 399.99 mVpp to 400.00 mVpp at every corner and sample |
-| THD, 400 mVpp out, VCTRL = 1.2 V (the project's own row) | at most 1% | 0.42% | 2.12% (sf_cold) and 1.17% (ss_cold), missed |
-| THD, 200 mVpp in, minimum gain | at most 1% | 0.43% | 0.97% (sf_cold) |
-| The same at 0.95 V input common mode | at most 1% | 0.49% | 1.05% (sf_cold) and 1.03% (ss_cold), missed |
-| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 20.8 uVrms | 34.1 uVrms (ss_hot) |
-| Output offset at maximum gain, 20 samples | within +/-100 mV | -1.7 mV to +7.2 mV (sigma 2.0 mV) | -0.4 mV to +8.4 mV at ss_hot, -0.5 mV to +8.0 mV at ff_hot |
-| Servo high-pass corner, maximum gain (the project's own row) | at most 1 Hz | 0.53 Hz | 0.77 Hz (ff_hot) |
-| Gain at 10 Hz against 1 kHz (the project's own row) | at most 0.5 dB under | 0.05 dB over | 0.03 dB over (sf_cold) |
-| Servo settling from power-up to within 5 mV (the project's own row) | at most 2 s | 0.38 s | 1.62 s (ss_cold) |
-| Phase margin, first cell's common-mode loop | at least 50 deg | 78.6 deg | 76.4 deg (ss_cold) |
-| Phase margin, second cell's common-mode loop | at least 50 deg | 70.4 deg | 67.3 deg (ff_hot) |
-| Start-up to both common modes within 20 mV of their final values | at most 1000 us | 70.8 us | 74.6 us (ss_hot) |
-| Steady output common-mode error of either cell against vcm | at most 25 mV | 7.6 mV | 34.4 mV (sf_cold, first cell), missed |
-| Supply power, idle | at most 60 uW | 53.7 uW | tt only |
-| Transient gain span, control ramped | at least 40 dB | 46.2 dB | 41.4 dB (ff_hot) |
-| Model against transistors, gain versus control | at most 1 dB | 0.06 dB | 0.15 dB (ss_cold) |
+| THD, 400 mVpp out, VCTRL = 1.2 V (the project's own row) | at most 1% | 0.52% | 1.37% (sf_cold), missed |
+| THD, 200 mVpp in, minimum gain | at most 1% | 0.50% | 0.93% (sf_cold) |
+| The same at 0.85 V and 0.95 V input common mode | at most 1% | 0.55% | 0.97% (sf_cold, 0.95 V) |
+| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 20.8 uVrms | 34.2 uVrms (ss_hot) |
+| Output offset at maximum gain, 20 samples | within +/-100 mV | -4.5 mV to +5.0 mV (sigma 2.1 mV) | -1.4 mV to +6.2 mV at ss_hot, -2.1 mV to +5.6 mV at ff_hot |
+| Servo high-pass corner, maximum gain (the project's own row) | at most 1 Hz | 0.53 Hz | 0.81 Hz (ff_hot) |
+| Gain at 10 Hz against 1 kHz (the project's own row) | at most 0.5 dB under | 0.05 dB over | 0.04 dB over (sf_cold) |
+| Servo settling from power-up to within 5 mV (the project's own row) | at most 2 s | 0.38 s | 1.63 s (ss_cold) |
+| Phase margin, first cell's common-mode loop | at least 50 deg | 62.5 deg | 60.8 deg (ss_cold) |
+| Phase margin, second cell's common-mode loop | at least 50 deg | 70.2 deg | 66.8 deg (ff_hot) |
+| Start-up to both common modes within 20 mV of their final values | at most 1000 us | 60.2 us | 64.2 us (ss_hot) |
+| Steady output common-mode error of either cell against vcm | at most 25 mV | 6.4 mV | 26.3 mV (sf_cold, second cell), missed |
+| Supply power, idle | at most 60 uW | 56.7 uW | tt only |
+| Transient gain span, control ramped | at least 40 dB | 46.5 dB | 42.4 dB (ff_hot) |
+| Model against transistors, gain versus control | at most 1 dB | 0.07 dB | 0.15 dB (ss_hot) |
 
-An output offset servo around each cell (xschem/dc_servo.sch) now nulls that cell's output offset. A PMOS pair senses the outputs, long mirror stacks integrate the difference on 36 pF, and a degenerated pair returns up to 41 nA a side, balanced in common mode by equal sinks. The output offset at maximum gain fell from a sigma of 37 mV to 2.0 mV at tt, and THD at maximum gain in mismatch, which followed each sample's offset, now meets 1% in every sample at tt and in 19 of 20 at ss_hot. The sample that misses carries the third harmonic of R2, whose floor moves with the gate lines. A second draw at tt (`signoff sim signoff/frictiongain.toml gain --corner tt --samples 20 --seed 2`, and the same for thd, outside CI) gives an output offset of -3.4 mV to +4.5 mV (sigma 2.1 mV), THD of 0.51% to 0.96%, a range of at least 44.5 dB and a maximum-gain sigma of 2.01 dB. The same draw at ff_hot gives a range of at least 40.3 dB. The range at ff_hot misses in 2 of the CI's 20 samples: the first cell's floors rise when hot, which costs range at both ends of the law (doc/failures.rst, range at ff_hot). The second cell's output stage was rebuilt for THD at 400 mVpp before the servos (doc/failures.rst), so THD at maximum gain is met at every corner without one cell cancelling the other.
+An output offset servo around each cell (xschem/dc_servo.sch) nulls that cell's output offset: a PMOS pair senses the outputs, long mirror stacks integrate the difference on 36 pF, and a degenerated pair returns up to 41 nA a side, balanced in common mode by equal sinks. The first cell's fold bias is four parallel stacks, and its common-mode loop trims three eighths of the output branch. Before, one stack's error moved the output common mode, which is R2's source, by about 23 mV per mV, and that gave most of the maximum-gain spread in mismatch and the first cell's common-mode errors of +16 mV to -34 mV over the corners. Every NMOS copy of the splitter's local reference now stands on 0.1 V of poly degeneration, which halves how far the triode floors move over temperature. The maximum-gain sigma at tt fell from 2.05 dB to 1.26 dB, and the range at ff_hot rose from 41.5 dB to 42.5 dB on nominal devices, with every one of the CI's 20 samples there at 40.8 dB or more (doc/failures.rst). A second draw (`signoff sim signoff/frictiongain.toml gain --corner tt --samples 20 --seed 2`, the same at ff_hot and for thd at tt, outside CI) gives a maximum-gain sigma of 1.43 dB, an output offset of -5.7 mV to +4.8 mV (sigma 2.2 mV), THD at maximum gain of 0.58% to 0.83%, and a range of at least 44.6 dB at tt and 41.0 dB at ff_hot. THD at maximum gain in mismatch at ss_hot misses in 2 of 20 samples (1.05% at worst), the third harmonic of the two R2 elements, whose floors spread in mismatch. The second cell's common-mode error at sf_cold (26.3 mV) comes from its input tails, which run out of headroom there now that the first cell's output sits at vcm.
 
-The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 193.1 um by 118.6 um (22,903 um2). `signoff run signoff/vga_cell_n.toml` ends in `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's decks, an LVS match of its 74 devices, and the first cell's own bandwidth at maximum gain, loaded by the second cell and its own offset servo and driven by the real bias generator and splitter, of 470 kHz at tt, 473 kHz at ss_cold and 483 kHz at ff_hot (at least 160 kHz) from its extracted netlist.
+The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 234.5 um by 115.6 um (27,119 um2). `signoff run signoff/vga_cell_n.toml` ends in `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's decks, an LVS match of its 98 devices, and the first cell's own bandwidth at maximum gain, loaded by the second cell and its own offset servo and driven by the real bias generator and splitter, of 457 kHz at tt, 462 kHz at ss_cold and 443 kHz at ff_hot (at least 160 kHz) from its extracted netlist.
 
 ![First gain cell layout](doc/img/vga_cell_n_layout.png)
 
 ## Release status
 
-`signoff run signoff/frictiongain.toml --release` was not run on this state of the project. Every row in signoff/pending stands against a release: the range at ff_hot in mismatch, THD at maximum gain in mismatch at ss_hot, THD at VCTRL = 1.2 V when cold, THD at minimum gain with 0.95 V input common mode when cold, the first cell's common-mode error at sf_cold, and the overdrive floors r1_floor, r2a_floor and r2b_floor.2 V when cold, THD at maximum gain in mismatch at tt and ss_hot, the output offset in mismatch at ss_hot, THD at minimum gain with 0.95 V input common mode when cold, the first cell's common-mode error at sf_cold, and the overdrive floors r1_floor, r2a_floor and r2b_floor. A row is taken as out of reach only through the locked limits, which the project does not change. The last release run of the first cell's own configuration, before this state, ended with `SIGNOFF PASS vga_cell_n: 6 passed; not applicable: lef, rebuilt, goals`. The first cell's layout has not changed since.
+`signoff run signoff/frictiongain.toml --release` was not run on this state of the project. Every row in signoff/pending stands against a release: THD at maximum gain in mismatch at ss_hot, THD at VCTRL = 1.2 V at sf_cold, the second cell's common-mode error at sf_cold, the overdrive floors r1_floor, r2a_floor and r2b_floor, and the crossing rows. A row is taken as out of reach only through the locked limits, which the project does not change. `signoff run signoff/vga_cell_n.toml` on this state ends with `SIGNOFF PASS vga_cell_n: 6 passed; not applicable: lef, rebuilt, goals`.
 
 ## Using it
 
