@@ -157,7 +157,7 @@ Range at ff_hot
 
     Scratch steps on the split bench, none of them taken: ideal cascodes on MRK, MKUP and MKDN cut the floors' supply dependence by about two thirds but moved every current of the splitter, and its law at ff_hot went to 50.3 dB and -2.4 dB with 4.1 dB of linearity error. A reference with a four times larger density ratio in MRD and MRC (W=4 instead of 16), and so a larger PTAT step, with the reference resistor at 120 um a segment, kept the floors at tt within 6 mV and lowered them at ff_hot from 0.180 V, 0.104 V and 0.249 V to 0.163 V, 0.094 V and 0.220 V. But the second cell's R2 floor then fell from 0.246 V at ss_cold to 0.192 V at ss_hot, where THD at maximum gain (0.84%) would rise by about a fifth. Halving that line's replica width or shortening its resistor shifted its floor by about 50 mV at every corner without changing that fall. No chain bench was run on any of these copies.
 
-    The residual also carried the NMOS copies' own errors. Every copy of vbnr works at a drain voltage that differs from its diode's and moves with the control and the corner, and when hot it carries more for it: at maximum control MTA carried 0.9% more than its diode MRN at ff_hot and 0.2% at ss_cold (scratch operating points of the split runs). Every NMOS copy of vbnr in the splitter now sits on its own 250 kohm high-poly resistor, about 0.1 V, which raises its output resistance about 2.5 times and cuts its threshold error by the same factor. The residual ML2A at maximum control went from 52.2 nA to 59.6 nA at ss_cold and from 73.4 nA to 69.4 nA at ff_hot, and the partner difference ML2AO less MO2A from -15.0 nA to -8.8 nA at ss_cold, so the floors now move about half as far over temperature. At ff_hot the first cell's R1 floor went from 0.180 V to 0.172 V and its R2 floor from 0.104 V to 0.099 V, at ss_cold from 0.124 V to 0.131 V and from 0.070 V to 0.079 V (split bench, before the change to the first cell's common-mode loop below). The range at ff_hot rose from 41.5 dB to 42.8 dB, at ss_cold it fell from 48.0 dB to 45.6 dB.
+    The residual also carried the NMOS copies' own errors. Every copy of vbnr works at a drain voltage that differs from its diode's and moves with the control and the corner, and when hot it carries more for it: at maximum control MTA carried 0.9% more than its diode MRN at ff_hot and 0.2% at ss_cold (scratch operating points of the split runs). Every NMOS copy of vbnr in the splitter now sits on its own 250 kohm high-poly resistor, about 0.1 V, which raises its output resistance about 2.5 times and cuts its threshold error by the same factor. The residual ML2A at maximum control went from 52.2 nA to 59.6 nA at ss_cold and from 73.4 nA to 69.4 nA at ff_hot, and the partner difference ML2AO less MO2A from -15.0 nA to -8.8 nA at ss_cold, so the line current at the first cell's R2 floor now spans 50.8 nA to 65.7 nA from ss_cold to ff_hot, against 37.2 nA to 70.8 nA before. At ff_hot the first cell's R1 floor went from 0.180 V to 0.172 V and its R2 floor from 0.104 V to 0.099 V, at ss_cold from 0.124 V to 0.131 V and from 0.070 V to 0.079 V (split bench, before the change to the first cell's common-mode loop below). The range at ff_hot rose from 41.5 dB to 42.8 dB, at ss_cold it fell from 48.0 dB to 45.6 dB.
 
     The first cell's output common mode had also sat 16.0 mV above vcm at ff_hot and 34.4 mV below it at sf_cold. That error lowers R2's floor when hot and raises it when cold, so it had been hiding part of the floors' rise. With the stronger common-mode loop below it is 10.8 mV at ff_hot and -9.0 mV at sf_cold, and the range at ff_hot is 42.5 dB on nominal devices. On the CI's draw the range at ff_hot is 40.8 dB to 43.8 dB in 20 samples, and 41.0 dB to 43.7 dB on a second draw (seed 2) (gain bench, first cell extracted), against 39.2 dB to 42.8 dB and 40.3 dB to 43.0 dB before. range_mismatch_ff_hot is met.
 

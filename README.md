@@ -58,7 +58,7 @@ Figures come from `signoff run signoff/frictiongain.toml` on this state of the p
 | Transient gain span, control ramped | at least 40 dB | 46.5 dB | 42.4 dB (ff_hot) |
 | Model against transistors, gain versus control | at most 1 dB | 0.07 dB | 0.15 dB (ss_hot) |
 
-An output offset servo around each cell (xschem/dc_servo.sch) nulls that cell's output offset: a PMOS pair senses the outputs, long mirror stacks integrate the difference on 36 pF, and a degenerated pair returns up to 41 nA a side, balanced in common mode by equal sinks. The first cell's fold bias is four parallel stacks, and its common-mode loop trims three eighths of the output branch. Before, one stack's error moved the output common mode, which is R2's source, by about 23 mV per mV, and that gave most of the maximum-gain spread in mismatch and the first cell's common-mode errors of +16 mV to -34 mV over the corners. Every NMOS copy of the splitter's local reference now stands on 0.1 V of poly degeneration, which halves how far the triode floors move over temperature. The maximum-gain sigma at tt fell from 2.05 dB to 1.26 dB, and the range at ff_hot rose from 41.5 dB to 42.5 dB on nominal devices, with every one of the CI's 20 samples there at 40.8 dB or more (doc/failures.rst). A second draw (`signoff sim signoff/frictiongain.toml gain --corner tt --samples 20 --seed 2`, the same at ff_hot and for thd at tt, outside CI) gives a maximum-gain sigma of 1.43 dB, an output offset of -5.7 mV to +4.8 mV (sigma 2.2 mV), THD at maximum gain of 0.58% to 0.83%, and a range of at least 44.6 dB at tt and 41.0 dB at ff_hot. THD at maximum gain in mismatch at ss_hot misses in 2 of 20 samples (1.05% at worst), the third harmonic of the two R2 elements, whose floors spread in mismatch. The second cell's common-mode error at sf_cold (26.3 mV) comes from its input tails, which run out of headroom there now that the first cell's output sits at vcm.
+An output offset servo around each cell (xschem/dc_servo.sch) nulls that cell's output offset: a PMOS pair senses the outputs, long mirror stacks integrate the difference on 36 pF, and a degenerated pair returns up to 41 nA a side, balanced in common mode by equal sinks. The first cell's fold bias is four parallel stacks, and its common-mode loop trims three eighths of the output branch. Before, one stack's error moved the output common mode, which is R2's source, by about 23 mV per mV, and that gave most of the maximum-gain spread in mismatch and the first cell's common-mode errors of +16 mV to -34 mV over the corners. Every NMOS copy of the splitter's local reference now stands on 0.1 V of poly degeneration, which takes out most of the splitter's part in the triode floors' rise when hot. The maximum-gain sigma at tt fell from 2.05 dB to 1.26 dB, and the range at ff_hot rose from 41.5 dB to 42.5 dB on nominal devices, with every one of the CI's 20 samples there at 40.8 dB or more (doc/failures.rst). A second draw (`signoff sim signoff/frictiongain.toml gain --corner tt --samples 20 --seed 2`, the same at ff_hot and for thd at tt, outside CI) gives a maximum-gain sigma of 1.43 dB, an output offset of -5.7 mV to +4.8 mV (sigma 2.2 mV), THD at maximum gain of 0.58% to 0.83%, and a range of at least 44.6 dB at tt and 41.0 dB at ff_hot. THD at maximum gain in mismatch at ss_hot misses in 2 of 20 samples (1.05% at worst), the third harmonic of the two R2 elements, whose floors spread in mismatch. The second cell's common-mode error at sf_cold (26.3 mV) comes from its input tails, which run out of headroom there now that the first cell's output sits at vcm.
 
 The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 234.5 um by 115.6 um (27,119 um2). `signoff run signoff/vga_cell_n.toml` ends in `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's decks, an LVS match of its 98 devices, and the first cell's own bandwidth at maximum gain, loaded by the second cell and its own offset servo and driven by the real bias generator and splitter, of 457 kHz at tt, 462 kHz at ss_cold and 443 kHz at ff_hot (at least 160 kHz) from its extracted netlist.
 
