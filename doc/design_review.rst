@@ -376,7 +376,7 @@ The changed first cell (four fold-bias stacks, three eighths of the output branc
    * - C1
      - cm_error misses at sf_cold by 1.3 mV (26.3 mV), now in the second cell. The first cell's common mode rose 25 mV there, which takes the second cell's PMOS input tails to 126 mV of source-drain voltage against about 140 mV of saturation voltage. In 20-seed operating points at sf_cold the second cell's common-mode error is -27.6 mV with a sigma of 12.1 mV, 13 of 20 beyond 25 mV, against -15.5 mV and 4 of 20 with the first cell as it was.
      - moderate
-     - Not fixed. A low-threshold input pair in the second cell gave +10.9 mV at sf_cold in a scratch copy, but its offset, noise and THD were not run (doc/failures.rst, second cell's common mode at sf_cold). cm_error stands in signoff/pending with this reason. No row judges the common-mode error in mismatch.
+     - Not fixed. A low-threshold input pair in the second cell gave +10.9 mV at sf_cold in a scratch copy, but the same copy lost the chain's gain at maximum control (doc/failures.rst, second cell's common mode at sf_cold). cm_error stands in signoff/pending with this reason. No row judges the common-mode error in mismatch.
      - row cm_error (pending)
    * - C2
      - range_mismatch_ff_hot, thd_max_gain_mismatch_ss_hot and thd_min_gain_input_cm passed on the draw that was reviewed but still stood in signoff/pending.

@@ -168,4 +168,4 @@ First cell's common-mode loop at 30 deg with three quarters in its controlled si
     A first cut gave the controlled sinks three quarters of the output branch (W=3, fixed sinks W=2), which cut the maximum-gain sigma to 0.94 dB at tt, but the phase margin of the first cell's common-mode loop fell from 76 deg to 29 deg at ss_cold, with the crossover at 1.6 MHz. The larger gates of MS load cm_out, whose pole sits near 2 MHz. Shorter sinks (L=4) kept the margin, but against the L=8 diodes their ratio moved, and with the diodes at L=4 as well the stacked sinks still differed from the single diodes, so the output common mode sat 21 mV to 36 mV above vcm (scratch runs). Three eighths (W=1.5) keep 60.8 deg to 67.3 deg over the corners (cmloop bench).
 
 Second cell's common mode at sf_cold (open)
-    With the first cell's output common mode now at vcm also at sf_cold (-9.0 mV against -34.4 mV before), the second cell's output common mode sits 26.3 mV low there, against 25 mV. The second cell's PMOS input pair at sf, 1.62 V and -40 C needs about 1.1 V of source-gate voltage, so its sources sit 0.12 V below the supply and its tails are in triode. Each millivolt on its input common mode then takes tail current, which the loop makes up at a common-mode error of about the same size: 30 nA put into the first cell's outputs moved the first cell's common mode by -8.8 mV and the second cell's by +8.8 mV (scratch transient at sf_cold). In a scratch copy with a low-threshold input pair (pfet_01v8_lvt, same size) the second cell's sources sat at 1.06 V and its common-mode error was +10.9 mV at sf_cold and 0.1 mV at ff_hot. That pair's threshold mismatch is 10.9 mV um against 5.9 mV um, and its offset, noise and THD were not run, so it was not taken. cm_error stands in signoff/pending.
+    With the first cell's output common mode now at vcm also at sf_cold (-9.0 mV against -34.4 mV before), the second cell's output common mode sits 26.3 mV low there, against 25 mV. The second cell's PMOS input pair at sf, 1.62 V and -40 C needs about 1.1 V of source-gate voltage, so its sources sit 0.12 V below the supply and its tails are in triode. Each millivolt on its input common mode then takes tail current, which the loop makes up at a common-mode error of about the same size: 30 nA put into the first cell's outputs moved the first cell's common mode by -8.8 mV and the second cell's by +8.8 mV (scratch transient at sf_cold). In a scratch copy with a low-threshold input pair (pfet_01v8_lvt, same size) the second cell's sources sat at 1.06 V and its common-mode error was +10.9 mV at sf_cold and 0.1 mV at ff_hot. Run through the gain, thd, noise, cmloop and startup benches of the sign-off at the five corners, the same copy lost the chain's gain (-18.2 dB at maximum control at tt, against 33.6 dB) and its THD and noise with it, so the pair cannot simply be swapped: the second cell's operating points would have to be set again around it, and its threshold mismatch is 10.9 mV um against 5.9 mV um. It was not taken. cm_error stands in signoff/pending.
