@@ -17,9 +17,9 @@ T {cascodes 4/1 at vbpc1} -610 -800 0 0 0.25 0.25 {}
 T {fold bias, MBF[3:0] (four tail units) into MBD[3:0] (four folding-source units),
 so that the fold current tracks the tails over corners
 and each output branch keeps one unit, about 0.54 uA
-four in parallel, not one: the common-mode loop returns about 1 uS, so a 1% error
-of vbpf moves the output common mode, and R2's overdrive with it, by about 25 mV,
-and one unit pair gave 1.2 dB of the cell's 1.4 dB maximum-gain sigma} -2280 -540 0 0 0.25 0.25 {}
+four in parallel, not one: with one pair and a loop of about 1 uS, 1 mV of error
+in it moved the output common mode, and R2's overdrive with it, by about 23 mV,
+and gave 1.2 dB of the cell's 1.4 dB maximum-gain sigma} -2280 -540 0 0 0.25 0.25 {}
 T {cascode bias, MBG 2/8 from vbn
 into the 1/20 diode MBE} -1960 -660 0 0 0.25 0.25 {}
 T {fixed sinks MK, 5/16 pair from vbn
