@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {second gain cell, PMOS input} -1760 -1300 0 0 0.6 0.6 {}
-T {tails, two 4/8 units a side from vbp at 0.51 uA each
+T {tails, two 4/8 units a side at 0.50 uA each on vbt
 unit size kept, long tails moved THD} -1040 -1125 0 0 0.25 0.25 {}
 T {input pair 40/1 at 1.01 uA a side
 weak inversion, gm 17.7 uS at tt
@@ -351,7 +351,7 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} -1220 -1060 0 0 {name=l18 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -1220 -1060 0 0 {name=l18 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} -1090 -1060 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} -1000 -960 0 0 {name=l20 sig_type=std_logic lab=sa}
 C {devices/capa.sym} -900 -930 0 0 {name=Cw_sa
@@ -503,7 +503,7 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -1060 0 1 {name=l43 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1220 -1060 0 1 {name=l43 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} 1090 -1060 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 1000 -960 0 1 {name=l45 sig_type=std_logic lab=sb}
 C {devices/capa.sym} 900 -930 0 0 {name=Cw_sb
@@ -851,3 +851,193 @@ T {cascode bias, MPV 4/8 at 0.50 uA from vbp into MTV, a copy of
 the fold cascode, over RV 0.35/280, about 290 kohm
 the fold sits at RV's drop, which leaves each cascode
 0.1 V at an output 100 mV below vcm with 50 mV of offset} -1760 480 0 0 0.25 0.25 {}
+T {tail bias, a local line vbt for MTA and MTB
+MTR, one tail unit, stands on MRP, half of an input device at half
+its current with its gate at vcm, so MTR's drain sits where the
+tails' drains sit; MNS sinks the current of MPR, two 4/16 units
+whose drains MSR holds where the sense tails' drains sit, so the
+tails carry twice what the sense tails carry at any headroom
+MNR, MNS 10/20 under 8/2 cascodes at vcas, so both see the fold's
+drain voltage; unequal drains cost 2% at ss_cold
+on vbp the tails fell 6% short at sf_cold, where they keep 0.12 V,
+and moved the output common mode by 26 mV} -2180 -760 0 0 0.25 0.25 {}
+N -1480 -620 -1480 -590 {}
+N -1540 -560 -1520 -560 {}
+N -1480 -560 -1420 -560 {}
+N -1480 -530 -1480 -500 {}
+N -1540 -470 -1520 -470 {}
+N -1480 -470 -1450 -470 {}
+N -1450 -470 -1450 -515 {}
+N -1450 -515 -1480 -515 {}
+N -1480 -410 -1420 -410 {}
+N -1580 -350 -1520 -350 {}
+N -1550 -350 -1550 -440 {}
+N -1550 -440 -1480 -440 {}
+N -1480 -350 -1420 -350 {}
+N -1480 -320 -1480 -300 {}
+N -1620 -620 -1620 -590 {}
+N -1620 -560 -1600 -560 {}
+N -1620 -530 -1620 -500 {}
+N -1620 -470 -1600 -470 {}
+N -1600 -470 -1600 -515 {}
+N -1600 -515 -1620 -515 {}
+N -1660 -560 -1720 -560 {}
+N -1720 -560 -1720 -440 {}
+N -1720 -440 -1620 -440 {}
+N -1620 -410 -1650 -410 {}
+N -1620 -350 -1650 -350 {}
+N -1620 -320 -1620 -300 {}
+N -1760 -430 -1760 -440 {}
+N -1760 -440 -1720 -440 {}
+N -1760 -370 -1760 -350 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1500 -560 0 0 {name=MPR[1:0]
+W=4
+L=16
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -1480 -620 1 0 {name=l120 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1540 -560 0 0 {name=l121 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -1420 -560 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} -1480 -515 0 1 {name=l123 sig_type=std_logic lab=pr}
+C {sky130_fd_pr/pfet_01v8.sym} -1500 -470 0 0 {name=MSR
+W=64
+L=1
+nf=1
+mult=1
+ad=18.56
+pd=128.58
+as=18.56
+ps=128.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -1540 -470 0 0 {name=l124 sig_type=std_logic lab=vcm}
+C {sky130_fd_pr/nfet_01v8.sym} -1500 -410 0 0 {name=MNRC
+W=8
+L=2
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -1520 -410 0 0 {name=l125 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} -1420 -410 0 1 {name=l137 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} -1510 -440 0 1 {name=l126 sig_type=std_logic lab=nr}
+C {sky130_fd_pr/nfet_01v8.sym} -1500 -350 0 0 {name=MNR
+W=10
+L=20
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -1420 -350 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1480 -300 3 0 {name=l128 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -1640 -560 0 0 {name=MTR
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -1620 -620 1 0 {name=l129 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1600 -560 0 1 {name=l130 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} -1620 -515 0 0 {name=l131 sig_type=std_logic lab=sr}
+C {sky130_fd_pr/pfet_01v8.sym} -1640 -470 0 0 {name=MRP
+W=20
+L=1
+nf=1
+mult=1
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -1660 -470 0 0 {name=l132 sig_type=std_logic lab=vcm}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 -410 0 1 {name=MNSC
+W=8
+L=2
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -1580 -410 0 1 {name=l138 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} -1650 -410 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 -350 0 1 {name=MNS
+W=10
+L=20
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -1650 -350 0 0 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1620 -300 3 0 {name=l134 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} -1720 -500 0 0 {name=l135 sig_type=std_logic lab=vbt}
+C {devices/capa.sym} -1760 -400 0 0 {name=Cw_vbt
+m=1
+value=10f}
+C {devices/lab_pin.sym} -1760 -350 3 0 {name=l136 sig_type=std_logic lab=VSS}
