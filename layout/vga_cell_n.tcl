@@ -8,7 +8,7 @@ array set W {
 }
 array set L {
     input 4  tail 16  bias_tail 16  sink 16  cm_sink 8  bias_g 8
-    r1 10  r2 12  cm_diode 8
+    r1 10  r2 3  cm_diode 8
     fold 20  bias_fold 20  bias_e 20  cascode 1  cm_tail 8  cm_pair 1
 }
 
@@ -238,17 +238,17 @@ proc input_dummy {name} {
     return [list $name n $::input_finger_w $::L(input) {VSS VSS} VSS]
 }
 
-# R2 in an isolated p-well on deep n-well, body at vcm, with the common-mode sense pairs
-# beside it, each pair in an n-well at its own tail
+# R2 in an isolated p-well on deep n-well, body at vcm, each half four fingers in series,
+# with the common-mode sense pairs beside it, each pair in an n-well at its own tail
 set dnwell_clearance 9.0
 set pair_gap 4.0
 set band_bottom 0
 set y [row [list \
     [nmos DR2L r2 {vcm vcm} vcm] \
-    [nmos MR2A r2 {OUTP r2m} vg2a] \
-    [nmos MR2AX r2 {OUTP r2mx} vg2ax] \
-    [nmos MR2BX r2 {r2mx OUTN} vg2ax] \
-    [nmos MR2B r2 {r2m OUTN} vg2a] \
+    [nmos MR2A r2 {OUTP - - - r2m} vg2a] \
+    [nmos MR2AX r2 {OUTP - - - r2mx} vg2ax] \
+    [nmos MR2BX r2 {r2mx - - - OUTN} vg2ax] \
+    [nmos MR2B r2 {r2m - - - OUTN} vg2a] \
     [nmos DR2R r2 {vcm vcm} vcm] \
     [list gap $dnwell_clearance] \
     [pmos MCA1 cm_pair {cmx cta} OUTP] \

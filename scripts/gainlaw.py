@@ -275,7 +275,7 @@ def band():
 
 # The chain
 
-CELL_N = CellShape(r1_series=2, r2_series=2)
+CELL_N = CellShape(r1_series=2, r2_series=8)
 CELL_P = CellShape(r1_series=2, r2_series=24, r2_partner_width=4.0)
 
 

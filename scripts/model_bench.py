@@ -108,7 +108,7 @@ def stack(name, drain, gate, source, body, kind, width, length, count):
 # Triode elements: kind, width, length, body (a probe name, "source" or "0")
 ELEMENTS = {
     "r1": ("n", 1.0, 10.0, "0"),
-    "r2a": ("n", 0.84, 12.0, "vcm"),
+    "r2a": ("n", 0.84, 3.0, "vcm"),
     "r1p": ("p", 1.25, 3.5, "source"),
     "r2b": ("n", 0.84, 3.3, "vcm"),
 }

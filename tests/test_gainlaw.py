@@ -40,9 +40,9 @@ def laws(law=LAW):
 
 # Laws with a known answer
 
-def test_equal_lines_give_equal_gain():
-    # R1 is two devices in series and R2 is half of two in series, so with the same law
-    # and the same gate on both, 2 R2 / R1 is exactly 1 once 2/gm is negligible
+def test_equal_lines_give_the_ratio_of_devices_in_series():
+    # R1 is two devices in series and R2 eight, four on each side of its midpoint, so with
+    # the same law and the same gate on both, 2 R2 / R1 is exactly 4 once 2/gm is negligible
     print("equal lines on R1 and R2 of the first cell")
     gate = np.full(5, 1.1)
     first, _ = gainlaw.cells(laws(), blocks({"vg1n": gate, "vg1nx": gate - 0.3,
@@ -50,7 +50,7 @@ def test_equal_lines_give_equal_gain():
                                              "vg2b": gate, "vg2bx": gate - 0.3,
                                              "vg1p": gate}))
     gain = gainlaw.folded_gain(*first)
-    assert np.allclose(gain, 1.0, rtol=1e-9)
+    assert np.allclose(gain, 4.0, rtol=1e-9)
 
 
 def test_equal_lines_on_both_cells_give_equal_cell_gains():

@@ -32,9 +32,11 @@ three eighths give 1.5 times that and keep the loop's phase margin near 60 deg
 the offset servo takes up MS's own mismatch} -1130 350 0 0 0.25 0.25 {}
 T {R1 halves 1/10 from sa to r1cm to sb on vg1n, partners on vg1nx
 R1 sits near 5/gm at maximum gain} -1100 620 0 0 0.25 0.25 {}
-T {R2, one symmetric element 0.84/12 from OUTN to OUTP on vg2a,
-partners on vg2ax, midpoints r2m and r2mx
-body at vcm, an isolated p-well in layout} -200 -820 0 0 0.25 0.25 {}
+T {R2, one symmetric element from OUTN to OUTP on vg2a, four 0.84/3 a half
+partners the same on vg2ax, midpoints r2m and r2mx
+body at vcm, an isolated p-well in layout
+short devices in series: at ss_hot THD at maximum gain fell
+from 0.89% to 0.69% against one 0.84/12 a half} -200 -820 0 0 0.25 0.25 {}
 T {common-mode loop, tails 4/8 from vbp
 sense pairs 8/1 with bodies at their tails compare each output with vcm
 two 1/8 diodes each on cm_out and cmx} 80 260 0 0 0.25 0.25 {}
@@ -54,14 +56,6 @@ N -800 -760 -780 -760 {}
 N -740 -760 -670 -760 {}
 N -740 -730 -740 -10 {}
 N -820 -690 -740 -690 {}
-N -740 -630 -280 -630 {}
-N -220 -630 0 -630 {}
-N -250 -590 -250 -555 {}
-N -250 -730 -250 -630 {}
-N -740 -410 -280 -410 {}
-N -220 -410 0 -410 {}
-N -250 -485 -250 -450 {}
-N -250 -410 -250 -310 {}
 N -340 -270 -340 -240 {}
 N -400 -210 -380 -210 {}
 N -340 -210 -270 -210 {}
@@ -123,14 +117,6 @@ N 780 -760 800 -760 {}
 N 670 -760 740 -760 {}
 N 740 -730 740 -10 {}
 N 740 -690 820 -690 {}
-N 280 -630 740 -630 {}
-N 0 -630 220 -630 {}
-N 250 -590 250 -555 {}
-N 250 -730 250 -630 {}
-N 280 -410 740 -410 {}
-N 0 -410 220 -410 {}
-N 250 -485 250 -450 {}
-N 250 -410 250 -310 {}
 N 340 -270 340 -240 {}
 N 380 -210 400 -210 {}
 N 270 -210 340 -210 {}
@@ -284,37 +270,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} -800 -760 0 0 {name=l8 sig_type=std_logic lab=vbpc1}
 C {devices/lab_pin.sym} -670 -760 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/opin.sym} -820 -690 0 1 {name=p6 lab=OUTN sim_pinnumber=6}
-C {sky130_fd_pr/nfet_01v8.sym} -250 -610 3 0 {name=MR2B
-W=0.84
-L=12
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
 C {devices/lab_pin.sym} -250 -555 0 0 {name=l10 sig_type=std_logic lab=vg2a}
 C {devices/lab_pin.sym} -250 -730 0 0 {name=l11 sig_type=std_logic lab=vcm}
 C {devices/lab_wire.sym} -40 -630 0 0 {name=l12 sig_type=std_logic lab=r2m}
-C {sky130_fd_pr/nfet_01v8.sym} -250 -430 3 1 {name=MR2BX
-W=0.84
-L=12
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
 C {devices/lab_pin.sym} -250 -485 0 0 {name=l13 sig_type=std_logic lab=vg2ax}
 C {devices/lab_pin.sym} -250 -310 0 0 {name=l14 sig_type=std_logic lab=vcm}
 C {devices/lab_wire.sym} -40 -410 0 0 {name=l15 sig_type=std_logic lab=r2mx}
@@ -567,36 +525,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 800 -760 0 1 {name=l51 sig_type=std_logic lab=vbpc1}
 C {devices/lab_pin.sym} 670 -760 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {devices/opin.sym} 820 -690 0 0 {name=p5 lab=OUTP sim_pinnumber=5}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -610 1 1 {name=MR2A
-W=0.84
-L=12
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
 C {devices/lab_pin.sym} 250 -555 0 1 {name=l53 sig_type=std_logic lab=vg2a}
 C {devices/lab_pin.sym} 250 -730 0 1 {name=l54 sig_type=std_logic lab=vcm}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -430 1 0 {name=MR2AX
-W=0.84
-L=12
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
 C {devices/lab_pin.sym} 250 -485 0 1 {name=l55 sig_type=std_logic lab=vg2ax}
 C {devices/lab_pin.sym} 250 -310 0 1 {name=l56 sig_type=std_logic lab=vcm}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -210 0 1 {name=MCTA
@@ -928,3 +858,291 @@ C {devices/ipin.sym} -2500 -860 0 0 {name=p11 lab=vcm sim_pinnumber=11}
 C {devices/ipin.sym} -2500 -820 0 0 {name=p12 lab=vbn sim_pinnumber=12}
 C {devices/ipin.sym} -2500 -780 0 0 {name=p13 lab=vbp sim_pinnumber=13}
 C {devices/ipin.sym} -2500 -740 0 0 {name=p15 lab=cm_ctl sim_pinnumber=15}
+C {sky130_fd_pr/nfet_01v8.sym} -490 -610 3 0 {name=MR2B0
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -490 -430 3 1 {name=MR2BX0
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -490 -590 -490 -555 {}
+N -490 -680 -490 -630 {}
+N -490 -485 -490 -450 {}
+N -490 -410 -490 -360 {}
+C {sky130_fd_pr/nfet_01v8.sym} -370 -610 3 0 {name=MR2B1
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -370 -430 3 1 {name=MR2BX1
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -370 -590 -370 -555 {}
+N -370 -680 -370 -630 {}
+N -370 -485 -370 -450 {}
+N -370 -410 -370 -360 {}
+C {sky130_fd_pr/nfet_01v8.sym} -250 -610 3 0 {name=MR2B2
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -250 -430 3 1 {name=MR2BX2
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -250 -590 -250 -555 {}
+N -250 -680 -250 -630 {}
+N -250 -485 -250 -450 {}
+N -250 -410 -250 -360 {}
+C {sky130_fd_pr/nfet_01v8.sym} -130 -610 3 0 {name=MR2B3
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -130 -430 3 1 {name=MR2BX3
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -130 -590 -130 -555 {}
+N -130 -680 -130 -630 {}
+N -130 -485 -130 -450 {}
+N -130 -410 -130 -360 {}
+N -740 -630 -520 -630 {}
+N -460 -630 -400 -630 {}
+N -340 -630 -280 -630 {}
+N -220 -630 -160 -630 {}
+N -100 -630 0 -630 {}
+N -740 -410 -520 -410 {}
+N -460 -410 -400 -410 {}
+N -340 -410 -280 -410 {}
+N -220 -410 -160 -410 {}
+N -100 -410 0 -410 {}
+N -490 -555 -130 -555 {}
+N -490 -680 -130 -680 {}
+N -490 -485 -130 -485 {}
+N -490 -360 -130 -360 {}
+N -250 -730 -250 -680 {}
+N -250 -360 -250 -310 {}
+C {sky130_fd_pr/nfet_01v8.sym} 490 -610 1 1 {name=MR2A0
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 490 -430 1 0 {name=MR2AX0
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 490 -590 490 -555 {}
+N 490 -680 490 -630 {}
+N 490 -485 490 -450 {}
+N 490 -410 490 -360 {}
+C {sky130_fd_pr/nfet_01v8.sym} 370 -610 1 1 {name=MR2A1
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 370 -430 1 0 {name=MR2AX1
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 370 -590 370 -555 {}
+N 370 -680 370 -630 {}
+N 370 -485 370 -450 {}
+N 370 -410 370 -360 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -610 1 1 {name=MR2A2
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -430 1 0 {name=MR2AX2
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 250 -590 250 -555 {}
+N 250 -680 250 -630 {}
+N 250 -485 250 -450 {}
+N 250 -410 250 -360 {}
+C {sky130_fd_pr/nfet_01v8.sym} 130 -610 1 1 {name=MR2A3
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 130 -430 1 0 {name=MR2AX3
+W=0.84
+L=3
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 130 -590 130 -555 {}
+N 130 -680 130 -630 {}
+N 130 -485 130 -450 {}
+N 130 -410 130 -360 {}
+N 520 -630 740 -630 {}
+N 400 -630 460 -630 {}
+N 280 -630 340 -630 {}
+N 160 -630 220 -630 {}
+N 0 -630 100 -630 {}
+N 520 -410 740 -410 {}
+N 400 -410 460 -410 {}
+N 280 -410 340 -410 {}
+N 160 -410 220 -410 {}
+N 0 -410 100 -410 {}
+N 130 -555 490 -555 {}
+N 130 -680 490 -680 {}
+N 130 -485 490 -485 {}
+N 130 -360 490 -360 {}
+N 250 -730 250 -680 {}
+N 250 -360 250 -310 {}
