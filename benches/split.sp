@@ -14,6 +14,9 @@ cload_p outp 0 2p
 cload_n outn 0 2p
 
 * Copies of each triode device at the real device's gate and source, 1 mV across
+* Each copy has the geometry of one device of its element as drawn, because the kit's
+* threshold and mobility change between length bins: the first cell's R2 is eight 0.84/3
+* in series, the second cell's R2 24 of 0.84/3.3 with a partner chain of 3.36/3.3.
 * Overdrive is taken as gds over its slope against the gate, from a 10 mV step.
 .subckt ntest g s b sense w=1 l=1
 ed d s sense 0 0.001
@@ -40,11 +43,11 @@ es_r1p s_r1p 0 xdut.xcore.xcell2.r1m 0 1
 es_vcm b_vcm 0 xdut.xcore.vcm 0 1
 xt_r1 g_r1 s_r1 0 sense ntest w=1 l=10
 xt_r1x g_r1x s_r1 0 sense ntest w=1 l=10
-xt_r2a g_r2a s_r2a b_vcm sense ntest w=0.84 l=12
-xt_r2ax g_r2ax s_r2a b_vcm sense ntest w=0.84 l=12
-xt_r2b g_r2b s_r2b b_vcm sense ntest w=0.42 l=17
-xt_r2bx g_r2bx s_r2b b_vcm sense ntest w=0.42 l=17
-xt_r1p g_r1p s_r1p s_r1p sense ptest w=1 l=3.5
+xt_r2a g_r2a s_r2a b_vcm sense ntest w=0.84 l=3
+xt_r2ax g_r2ax s_r2a b_vcm sense ntest w=0.84 l=3
+xt_r2b g_r2b s_r2b b_vcm sense ntest w=0.84 l=3.3
+xt_r2bx g_r2bx s_r2b b_vcm sense ntest w=3.36 l=3.3
+xt_r1p g_r1p s_r1p s_r1p sense ptest w=1.25 l=3.5
 
 .control
 set num_threads=1
