@@ -125,7 +125,7 @@ PLOTS_OUT ?= build/signoff/plots
 
 plots: views plot-tools
 	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) thd_levels --corner tt,ss_hot --samples 0 -j 2 --out $(PLOTS_OUT)
-	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) thd_gain --corner tt,sf_cold --samples 0 -j 2 --out $(PLOTS_OUT)/agc
+	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) thd_gain --corner tt,ff_hot,sf_cold --samples 0 -j 3 --out $(PLOTS_OUT)/agc
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/frictiongain $(PLOTS_OUT) $(PLOTS_OUT)/agc doc/img
 
 clean:

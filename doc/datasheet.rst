@@ -1,7 +1,7 @@
 frictiongain datasheet
 ======================
 
-frictiongain amplifies a differential vibration signal with a gain set by one control voltage, VCTRL. The gain in dB rises linearly with VCTRL, from about -13 dB at 0.9 V to about +34 dB at 1.5 V at tt, and the whole chain draws 57 uW. Two slow servos null each cell's output offset, so the chain passes no DC: its high-pass corner sits under 1 Hz and 10 Hz is untouched. It runs from 1.62 V to 1.98 V at -40 C to 105 C. It is built in SKY130 from nfet_01v8 and pfet_01v8 devices, the kit's res_high_po and res_xhigh_po resistors and its MIM capacitors.
+frictiongain amplifies a differential vibration signal with a gain set by one control voltage, VCTRL. The gain in dB rises linearly with VCTRL, from about -13 dB at 0.9 V to about +35 dB at 1.5 V at tt, and the whole chain draws 58.5 uW. Two slow servos null each cell's output offset, so the chain passes no DC: its high-pass corner sits under 1 Hz and 10 Hz is untouched. It runs from 1.62 V to 1.98 V at -40 C to 105 C. It is built in SKY130 from nfet_01v8 and pfet_01v8 devices, the kit's res_high_po and res_xhigh_po resistors and its MIM capacitors.
 
 Two folded-cascode gain cells are cascaded. In each cell a triode MOS device R1 degenerates the input pair and a triode MOS device R2 loads the outputs, and the two are driven by opposite control lines. A control splitter turns VCTRL into the gate lines, and a bias generator runs every block from a 1 uA bench current. An offset servo around each cell senses the cell's outputs, integrates their difference on 36 pF and returns a small correcting current into the same outputs.
 
@@ -28,7 +28,7 @@ Two folded-cascode gain cells are cascaded. In each cell a triode MOS device R1 
 Where the figures come from
 ---------------------------
 
-Unless a figure says otherwise, it comes from ``signoff run signoff/frictiongain.toml`` (the CI run of this release, which ``make signoff`` repeats). In that run the first cell, vga_cell_n, is simulated from its extracted layout (capacitance only), and bias_gen, ctrl_split, dc_servo and vga_cell_p from their schematics with estimated wire loads. Those figures are marked *extracted* below. Figures marked *model* come from the gain-law model, which the same run evaluates in its model bench. The layout figures come from ``signoff run signoff/vga_cell_n.toml``. Longer records through the model are in doc/model_records.rst (``make model-records``), and the crossings of the specified ranges are in doc/crossings.rst (``make crossings``).
+Unless a figure says otherwise, it comes from ``signoff run signoff/frictiongain.toml`` (the CI run of this release, which ``make signoff`` repeats). In that run the first cell, vga_cell_n, is simulated from its extracted layout (capacitance only), and bias_gen, ctrl_split, dc_servo and vga_cell_p from their schematics with estimated wire loads. Those figures are marked *extracted* below. Figures marked *model* come from the gain-law model, which the same run evaluates in its model bench. The figures of the split, cmloop and model benches come from ``signoff sim signoff/frictiongain.toml split``, ``cmloop`` and ``model`` at the five corners on this state of the project, the benches that the sign-off run uses, because those benches changed after the last sign-off run. The layout figures come from ``signoff run signoff/vga_cell_n.toml``. Longer records through the model are in doc/model_records.rst (``make model-records``), and the crossings of the specified ranges are in doc/crossings.rst (``make crossings``).
 
 Ports
 -----
@@ -36,7 +36,7 @@ Ports
 ============ ========= =============================================== ==================================================
 Port         Direction Level                                           Limits and notes
 ============ ========= =============================================== ==================================================
-VDD, VSS     supply    1.62 V to 1.98 V, 0 V                           56.7 uW at 1.8 V, tt (at most 60 uW)
+VDD, VSS     supply    1.62 V to 1.98 V, 0 V                           58.5 uW at 1.8 V, tt (at most 60 uW)
 INP, INN     input     common mode 0.9 V, +/-50 mV                     up to 200 mVpp differential at minimum gain,
                                                                        DC-coupled; the benches drive them through 1 kohm
 OUTP, OUTN   output    common mode 0.40 V (vcm), within 25 mV          400 mVpp differential at maximum gain;
@@ -74,11 +74,11 @@ Each triode device conducts
 
 at zero drain-source voltage, which is Vgs - Vt in strong inversion and falls as exp((Vgs - Vt)/(n UT)) in weak inversion. An element's conductance is its main device plus its partner, each at its own gate line. When VCTRL rises, vg1n rises and vg1p falls, which lowers both R1, while vg2a and vg2b fall, which raises both R2, so the gain in dB follows the pseudo-exponential law of the cited wideband cell.
 
-Each NMOS element has a partner device. In the first cell the partner is the size of its main device and its gate line sits about 0.26 V below the main line. The second cell's R2 is a chain of 24 devices (0.84/3.3) with a partner chain four times wider, whose line sits about 0.53 V below the main line at tt. The partner conducts only near the low-resistance end of its element's range, so it stretches the conductance ratio that the overdrive limits allow. The second cell's partner is held far below and made wide because closer in it still conducted in weak inversion at maximum gain, where its exponential conductance distorted the 400 mVpp output. The PMOS R1p has no partner.
+Each NMOS element has a partner device. In the first cell the partner is the size of its main device and its gate line sits about 0.26 V below the main line. The first cell's R2 is two halves of four 0.84/3 devices in series, and its partner the same. The second cell's R2 is a chain of 24 devices (0.84/3.3) with a partner chain four times wider, whose line sits about 0.53 V below the main line at tt. The partner conducts only near the low-resistance end of its element's range, so it stretches the conductance ratio that the overdrive limits allow. The second cell's partner is held far below and made wide because closer in it still conducted in weak inversion at maximum gain, where its exponential conductance distorted the 400 mVpp output. The PMOS R1p has no partner.
 
 .. image:: img/gain_law.png
 
-The deviation from a least-squares line, over the 36 dB window centred on the mid-range gain, stays within 1.17 dB at every corner (extracted, worst at ss_cold) and within 1.16 dB in the model.
+The deviation from a least-squares line, over the 36 dB window centred on the mid-range gain, stays within 1.14 dB at every corner (extracted, worst at ss_cold) and within 1.13 dB in the model.
 
 .. image:: img/linearity.png
 
@@ -98,20 +98,20 @@ The input-referred noise of the model sums, for each cell, R1's thermal noise ti
 ============================================ ======= ======= ======== ======= ======= =======
 Figure                                       Source  tt      ss_cold  ss_hot  ff_hot  sf_cold
 ============================================ ======= ======= ======== ======= ======= =======
-Largest gain difference, row model_agreement model   0.069   0.149    0.153   0.050   0.108
-Gain at maximum control (dB)                 model   33.70   35.52    33.04   30.75   33.23
-                                             extr.   33.64   35.37    33.02   30.78   33.12
-Gain range (dB)                              model   46.65   46.20    43.23   42.44   44.91
-                                             extr.   46.66   46.02    43.36   42.52   44.77
-Deviation from the dB-linear fit (dB)        model   0.593   1.163    0.752   0.640   0.931
-                                             extr.   0.572   1.171    0.720   0.624   0.950
-Input noise, 10 Hz to 20 kHz (uVrms)         model   20.61   16.43    33.85   27.31   15.57
-                                             extr.   20.83   16.64    34.18   27.58   15.68
+Largest gain difference, row model_agreement model   0.101   0.161    0.164   0.070   0.127
+Gain at maximum control (dB)                 model   35.40   39.28    34.25   31.64   38.09
+                                             extr.   35.34   39.11    34.28   31.70   37.96
+Gain range (dB)                              model   47.97   48.27    44.26   43.32   46.91
+                                             extr.   48.02   48.10    44.45   43.45   46.82
+Deviation from the dB-linear fit (dB)        model   0.605   1.133    0.753   0.709   0.962
+                                             extr.   0.561   1.137    0.723   0.693   0.977
+Input noise, 10 Hz to 20 kHz (uVrms)         model   20.48   16.34    33.76   27.18   15.34
+                                             extr.   20.51   16.40    33.84   27.26   15.38
 ============================================ ======= ======= ======== ======= ======= =======
 
-At tt the model's noise budget at maximum gain is, in uVrms: first cell tails 12.1, first cell outputs (folding sources and sinks) 11.8, first cell R1 7.2, first cell pair 6.6, first cell R2 2.2, second cell 6.0 in all, source resistance 0.8.
+At tt the model's noise budget at maximum gain is, in uVrms: first cell tails 12.1, first cell outputs (folding sources and sinks) 12.1, first cell R1 7.2, first cell pair 6.6, first cell R2 2.0, second cell 5.0 in all, source resistance 0.8.
 
-At a 1 mV control step the model's deviation from the dB-linear fit stays within 1.36 dB at every corner and crossing (worst at ss, 1.62 V, -40 C with low poly), and within 0.78 dB in each of 200 mismatch samples at tt. doc/model_records.rst lists both, from ``make model-records`` on this state of the project. The noise budget above is from the model run of the sign-off (model bench, tt) on the rebuilt design.
+At a 1 mV control step the model's deviation from the dB-linear fit stays within 1.31 dB at every corner and crossing (worst at ss, 1.62 V, -40 C with low poly), and within 0.89 dB in each of 200 mismatch samples at tt. doc/model_records.rst lists both, from the two ``signoff sim`` commands of ``make model-records`` on this state of the project. The noise budget above is from the model bench at tt on this state.
 
 Results
 -------
@@ -121,62 +121,63 @@ Every row below is from transistors with the first cell extracted (*extracted*),
 ================================================== ================ ======= ======== ======= ======= =======
 Row                                                Limit            tt      ss_cold  ss_hot  ff_hot  sf_cold
 ================================================== ================ ======= ======== ======= ======= =======
-Gain at maximum control (dB)                       at least 26      33.6    35.4     33.0    30.8    33.1
-Gain range (dB)                                    at least 40      46.7    46.0     43.4    42.5    44.8
-Deviation from the dB-linear fit (dB)              at most 1.5      0.57    1.17     0.72    0.62    0.95
--3 dB bandwidth at maximum gain (kHz)              at least 40      69.4    89.5     45.9    56.2    103.4
-THD, 400 mVpp out, maximum gain (%)                at most 1        0.67    0.53     0.89    0.91    0.48
-THD, 400 mVpp out, VCTRL = 1.2 V (%)               at most 1        0.52    0.79     0.84    0.98    1.37
-THD, 200 mVpp in, minimum gain (%)                 at most 1        0.50    0.79     0.39    0.33    0.93
-Input noise, 10 Hz to 20 kHz (uVrms)               at most 50       20.8    16.6     34.2    27.6    15.7
-Phase margin, first cell's loop (deg)              at least 50      62.5    60.8     61.9    67.3    64.1
-Phase margin, second cell's loop (deg)             at least 50      70.2    72.0     70.0    66.8    71.3
-Start-up settling (us)                             at most 1000     60.2    62.4     64.2    58.6    60.4
-Output common-mode error, either cell (mV)         at most 25       6.4     17.5     4.3     10.8    26.3
-Transient gain span (dB)                           at least 40      46.5    45.8     43.2    42.4    44.6
-Servo high-pass corner (Hz)                        at most 1        0.53    0.42     0.42    0.81    0.56
-Gain at 10 Hz below gain at 1 kHz (dB)             at most 0.5      -0.05   -0.04    -0.06   -0.06   -0.04
-Servo settling from power-up (s)                   at most 2        0.38    1.63     0.55    0.23    0.35
-Model against transistors (dB)                     at most 1        0.07    0.15     0.15    0.05    0.11
-Supply power (uW)                                  at most 60       56.7
+Gain at maximum control (dB)                       at least 26      35.3    39.1     34.3    31.7    38.0
+Gain range (dB)                                    at least 40      48.0    48.1     44.4    43.4    46.8
+Deviation from the dB-linear fit (dB)              at most 1.5      0.56    1.14     0.72    0.69    0.98
+-3 dB bandwidth at maximum gain (kHz)              at least 40      68.4    79.2     45.4    55.9    82.1
+THD, 400 mVpp out, maximum gain (%)                at most 1        0.50    0.28     0.69    0.67    0.57
+THD, 400 mVpp out, VCTRL = 1.2 V (%)               at most 1        0.42    0.57     0.65    0.75    0.43
+THD, 200 mVpp in, minimum gain (%)                 at most 1        0.48    0.78     0.36    0.30    0.95
+Input noise, 10 Hz to 20 kHz (uVrms)               at most 50       20.5    16.4     33.8    27.3    15.4
+Phase margin, first cell's loop (deg)              at least 50      57.5    54.2     57.7    62.4    55.4
+Phase margin, second cell's loop (deg)             at least 50      69.6    72.2     69.5    65.3    72.3
+Start-up settling (us)                             at most 1000     60.2    62.3     64.1    58.6    60.4
+Output common-mode error, either cell (mV)         at most 25       6.4     3.3      3.4     10.8    9.7
+Transient gain span (dB)                           at least 40      47.9    48.0     44.4    43.4    47.0
+Servo high-pass corner (Hz)                        at most 1        0.59    0.51     0.44    0.85    0.70
+Gain at 10 Hz below gain at 1 kHz (dB)             at most 0.5      -0.05   -0.04    -0.06   -0.07   -0.04
+Servo settling from power-up (s)                   at most 2        1.14    1.78     0.53    0.23    1.23
+Model against transistors (dB)                     at most 1        0.10    0.16     0.16    0.07    0.13
+Supply power (uW)                                  at most 60       58.5
 ================================================== ================ ======= ======== ======= ======= =======
 
-THD at maximum gain meets its limit at every corner, and the THD bench holds the output at 400 mVpp within 0.1% everywhere. THD at 400 mVpp and VCTRL = 1.2 V, a row of the project's own because an AGC loop holds the output at its set level at every gain, misses at sf_cold. The common-mode error misses at sf_cold in the second cell, whose input tails run out of headroom when the first cell's output common mode sits at vcm. Both stand in signoff/pending (doc/failures.rst). The bandwidth at ss_hot meets its row by 14.8%. It was 49.6 kHz before the servos, whose 16/4 sense pairs load each cell's outputs with their gates. With both servos closed the chain is a high-pass whose corner stays under 0.82 Hz at every corner, and its gain at 10 Hz is within 0.07 dB of its gain at 1 kHz. After power-up the output offset settles within 5 mV of its final value in 0.23 s (ff_hot) to 1.63 s (ss_cold). After an input overload that drives the servos to their ends, expect a recovery of the same order: the two servos are cascaded first-order high-passes.
+THD meets its limit at every corner at maximum gain, at VCTRL = 1.2 V (a row of the project's own, because an AGC loop holds the output at its set level at every gain) and at minimum gain, and the THD bench holds the output at 400 mVpp within 0.1% everywhere. Each R2 element is a chain of short devices in series, which lowers its third harmonic when hot in the kit's models (0.69% at ss_hot, about 0.88% with one long device). That gain comes from the models' short-channel terms, so silicon may show less of it. The second cell's output common mode is held within 9.7 mV of vcm at every corner by a replica of its input tails (doc/failures.rst). The first cell's is within 10.8 mV. The bandwidth at ss_hot meets its row by 13.4%. With both servos closed the chain is a high-pass whose corner stays under 0.85 Hz at every corner, and its gain at 10 Hz is within 0.07 dB of its gain at 1 kHz. After power-up the output offset settles within 5 mV of its final value in 0.23 s (ff_hot) to 1.78 s (ss_cold). The phase margins are the worst of VCTRL = 0.9 V, 1.2 V and 1.5 V. The first cell's loop has the least margin at maximum gain. After an overload that drives the servos to their ends, recovery takes longer than power-up: in a scratch run at sf_cold that forced the first cell's outputs apart, the outputs stayed saturated for about 1 s and the output was still 8.8 mV from its final offset at 3 s. The two servos are cascaded first-order high-passes.
 
 Mismatch
 ~~~~~~~~
 
-Each row below is judged in 20 fixed-seed samples (extracted), at tt and, where marked, at ss_hot or ff_hot, in the draw that ``signoff run`` makes. The second draw was made with ``signoff sim signoff/frictiongain.toml gain --corner tt --samples 20 --seed 2`` and the same for thd at tt and for gain at ff_hot, on this state of the project, outside CI.
+Each row below is judged in 20 fixed-seed samples (extracted), at tt and, where marked, at ss_hot or ff_hot, in the draw that ``signoff run`` makes. The second draw was made with ``signoff sim signoff/frictiongain.toml thd --corner tt --samples 20 --seed 2`` and ``signoff sim signoff/frictiongain.toml gain --corner tt,ff_hot --samples 20 --seed 2`` on this state of the project, outside CI. The row at sf_cold is not a row of the specification. It was run with ``signoff sim signoff/frictiongain.toml thd --corner sf_cold --samples 20``, outside CI.
 
 ============================================ ================ ============================ ============================
 Figure                                       Limit            CI's draw                    Second draw (seed 2)
 ============================================ ================ ============================ ============================
-Gain at maximum control, tt (dB)             at least 26      30.8 to 36.3 (sigma 1.26)    30.8 to 35.9 (sigma 1.43)
-Gain at maximum control, ss_hot (dB)         at least 26      30.4 to 35.3 (sigma 1.15)
-Gain at maximum control, ff_hot (dB)         at least 26      28.5 to 33.0 (sigma 1.05)    28.4 to 32.7 (sigma 1.19)
-Gain range, tt (dB)                          at least 40      44.4 to 48.3 (sigma 1.13)    44.6 to 48.1 (sigma 1.13)
-Gain range, ss_hot (dB)                      at least 40      41.3 to 44.7 (sigma 1.04)
-Gain range, ff_hot (dB)                      at least 40      40.8 to 43.8 (sigma 0.88)    41.0 to 43.7 (sigma 0.83)
-Deviation from the dB-linear fit, tt (dB)    at most 1.5      0.38 to 0.63                 0.40 to 0.63
-Output offset at maximum gain, tt (mV)       +/-100           -4.5 to +5.0 (sigma 2.1)     -5.7 to +4.8 (sigma 2.2)
-Output offset at maximum gain, ss_hot (mV)   +/-100           -1.4 to +6.2 (sigma 1.9)
-Output offset at maximum gain, ff_hot (mV)   +/-100           -2.1 to +5.6 (sigma 1.8)     -3.6 to +5.8 (sigma 1.9)
-THD at maximum gain, tt                      at most 1%       0.59% to 0.83%, none over    0.58% to 0.83%, none over
-THD at maximum gain, ss_hot                  at most 1%       0.80% to 1.05%, 2 over,
-                                                              missed
+Gain at maximum control, tt (dB)             at least 26      33.3 to 38.1 (sigma 1.31)    32.9 to 38.3 (sigma 1.60)
+Gain at maximum control, ss_hot (dB)         at least 26      32.5 to 36.5 (sigma 1.11)
+Gain at maximum control, ff_hot (dB)         at least 26      30.1 to 34.0 (sigma 1.09)    29.4 to 34.2 (sigma 1.32)
+Gain range, tt (dB)                          at least 40      46.0 to 50.1 (sigma 1.25)    45.9 to 50.1 (sigma 1.20)
+Gain range, ss_hot (dB)                      at least 40      42.6 to 46.4 (sigma 1.09)
+Gain range, ff_hot (dB)                      at least 40      41.9 to 44.9 (sigma 0.96)    42.1 to 45.0 (sigma 0.87)
+Deviation from the dB-linear fit, tt (dB)    at most 1.5      0.49 to 0.68                 0.44 to 0.74
+Output offset at maximum gain, tt (mV)       +/-100           -4.5 to +4.4 (sigma 2.1)     -3.0 to +5.5 (sigma 2.2)
+Output offset at maximum gain, ss_hot (mV)   +/-100           -1.5 to +6.3 (sigma 2.0)
+Output offset at maximum gain, ff_hot (mV)   +/-100           -2.4 to +5.9 (sigma 2.0)     -2.0 to +5.8 (sigma 1.9)
+THD at maximum gain, tt                      at most 1%       0.42% to 0.64%, none over    0.38% to 0.74%, none over
+THD at maximum gain, ss_hot                  at most 1%       0.58% to 0.86%, none over
+THD at maximum gain, sf_cold                 at most 1%       0.27% to 1.30%, 6 over,
+                                                              open
 ============================================ ================ ============================ ============================
 
-The output offset servos hold the output offset within 6.3 mV in every sample. The maximum-gain sigma comes from the R2 floors, which move with the gate lines and with the first cell's output common mode, R2's source. The fold bias of four stacks, the stronger common-mode loop of the first cell and the degenerated NMOS copies of the splitter took it from 2.05 dB to 1.26 dB at tt (doc/failures.rst). What is left of THD in mismatch is the third harmonic of the two R2 elements: THD at maximum gain at ss_hot is 0.89% on nominal devices, and two samples of 20 go over 1%, which stands in signoff/pending. THD at VCTRL = 1.2 V has no mismatch row. In the second draw at tt it is 0.34% to 1.02%.
+The output offset servos hold the output offset within 6.3 mV in every sample. The maximum-gain sigma comes from the R2 floors, which move with the gate lines and with the first cell's output common mode, R2's source. On the second draw it rose from 1.43 dB to 1.60 dB at tt when the first cell's R2 was split into short devices, which sit lower in overdrive. THD at maximum gain in mismatch is met at tt on both draws and at ss_hot, where the rows of the specification place it. At sf_cold it misses in 6 of 20 samples: there the second cell's output common mode carries ripple at twice the signal frequency, because its sense tails sit at the edge of saturation, and the ripple grows with that common mode's offset from vcm, which spreads by about 13 mV in mismatch. It stands in signoff/pending with the spread of the common mode itself (doc/failures.rst). THD at VCTRL = 1.2 V has no mismatch row.
 
-The project also holds the overdrive floors of the plan as rows of its own, measured by the splitter bench from the simulated gds of a copy of each triode device (extracted):
+The project also holds the overdrive floors of the plan as rows of its own, measured by the split bench from the simulated gds of a copy of one device of each triode element, with the element's drawn geometry, at its gate line and source (extracted). The floors of R1 and of both R2 elements miss at every corner or most of them and stand in signoff/pending. THD, which the floors were meant to protect, is met at every corner and sample.
 
 ================================================ =========== ======= ======== ======= ======= =======
 Device and end                                   Floor       tt      ss_cold  ss_hot  ff_hot  sf_cold
 ================================================ =========== ======= ======== ======= ======= =======
 R1 at minimum gain (V)                           0.15        0.151   0.131    0.158   0.172   0.130
-R1p at minimum gain (V)                          0.10        0.138   0.124    0.144   0.151   0.121
-First cell's R2 at maximum gain (V)              0.10        0.085   0.071    0.095   0.102   0.077
-Second cell's R2 at maximum gain (V)             0.25        0.233   0.242    0.211   0.237   0.260
+R1p at minimum gain (V)                          0.10        0.127   0.112    0.135   0.141   0.113
+First cell's R2 at maximum gain (V)              0.10        0.076   0.061    0.087   0.094   0.068
+Second cell's R2 at maximum gain (V)             0.25        0.205   0.185    0.193   0.212   0.176
 R1 at maximum gain (V), row r1_top               at least    0.569   0.522    0.507   0.575   0.514
                                                  0.45
 Supply less the highest NMOS line (mV)           120         305     141      175     480     163
@@ -197,13 +198,13 @@ THD at maximum gain against the differential output level, at tt and ss_hot. Thi
 
 .. image:: img/thd_levels.png
 
-At 400 mVpp the sweep gives 0.67% at tt and 0.89% at ss_hot, the same as the thd bench. The plot is from ``make plots`` on this state of the project.
+At 400 mVpp the sweep gives 0.50% at tt and 0.69% at ss_hot, the same as the thd bench. THD reaches 1% near 540 mVpp at tt and 480 mVpp at ss_hot. The plot is from ``make plots`` on this state of the project.
 
-THD at 400 mVpp out against gain, as an AGC loop would hold the output, at tt and at sf_cold, the worst corner for it. ``make plots`` runs it as ``signoff sim crossings/frictiongain.crossings.toml thd_gain --corner tt,sf_cold`` (benches/thd_gain.sp, extracted), with VCTRL from 1.1 V to 1.5 V. Below about 5 dB of gain the input exceeds the 200 mVpp that the specification names at minimum gain:
+THD at 400 mVpp out against gain, as an AGC loop would hold the output, at tt, at ff_hot, the worst corner at VCTRL = 1.2 V, and at sf_cold. ``make plots`` runs it as ``signoff sim crossings/frictiongain.crossings.toml thd_gain --corner tt,ff_hot,sf_cold`` (benches/thd_gain.sp, extracted), with VCTRL from 1.1 V to 1.5 V. Below about 5 dB of gain the input exceeds the 200 mVpp that the specification names at minimum gain:
 
 .. image:: img/thd_gain.png
 
-At sf_cold THD exceeds 1% below about 12 dB of gain (1.37% at VCTRL = 1.2 V), which is the open row thd_mid_gain (doc/failures.rst).
+From VCTRL = 1.15 V (5 dB to 7 dB of gain) to maximum gain THD stays under 1% at all three corners, and at ff_hot it stays between 0.56% and 0.75% from 9 dB up. Under about 6 dB the input is larger than 200 mVpp and THD rises past 1% (1.3% to 1.6% at VCTRL = 1.1 V). At sf_cold the curve dips to 0.12% near 16 dB of gain and is steep on either side (0.87% at VCTRL = 1.15 V, 0.43% at 1.2 V), which points to third harmonics of opposite sign in the two cells there. Which devices give each was not separated.
 
 The low-frequency response at maximum gain with both offset servos closed, at tt, ss_hot and ff_hot, the fastest corner (servo bench, extracted):
 
@@ -222,15 +223,15 @@ dc_servo
     One around each cell. A PMOS pair (W=16 L=4, n-wells on its common source) on a 20 nA tail senses the cell's outputs. Its NMOS loads (W=48 L=4) divide the pair current by about 700 into stacks of three W=1 L=20 devices, and PMOS and NMOS mirrors, each a stack of four W=1 L=20, integrate the difference on C1, 36 pF of MIM from the integrator node to vcm, so the node starts at vcm at power-up. A PMOS pair (W=24 L=1) with 5.9 Mohm of xhigh poly between its split 41 nA tails returns up to 41 nA a side into the cell's outputs, and two equal NMOS sinks take the tails' current back, so no common-mode current reaches the cell. The tails copy a device held at their own drain voltage by a replica of the correcting pair. Every mirror is long and narrow: long for a servo input offset of about 1.7 mV sigma, narrow for little junction leakage at the integrator node when hot. The chain's high-pass corner is 0.42 Hz to 0.81 Hz over the corners, and after power-up the output settles within 5 mV of its final offset in at most 1.7 s (servo bench). The servos are not laid out.
 
 vga_cell_n
-    NMOS pair (two W=64 L=4 per side, 2.2 uA a side) on split tails, R1 (W=1 L=10 halves with partners) between the sources, folding PMOS sources 40 um long, PMOS cascodes and output sinks from vbn. Each current source is sized for mismatch and flicker noise: tails of four series pairs W=8 L=16 a side, folding sources of five series pairs W=8 L=20 a side fed from four copies of a tail unit into four copies of a folding source, so that the output branch stays one tail unit (0.54 uA) over the corners. The common-mode loop senses both outputs against vcm with two PMOS pairs and trims three eighths of the output sink current through a series-pair sink (W=1.5 L=8), beside a fixed series-pair sink (W=5 L=16) from vbn. The loop returns about 1.5 uS a side, which holds the output common mode within 11 mV of vcm at every corner.
+    NMOS pair (two W=64 L=4 per side, 2.2 uA a side) on split tails, R1 (W=1 L=10 halves with partners) between the sources, R2 (two halves of four W=0.84 L=3 in series, with a partner chain the same) between the outputs, folding PMOS sources 40 um long, PMOS cascodes and output sinks from vbn. Each current source is sized for mismatch and flicker noise: tails of four series pairs W=8 L=16 a side, folding sources of five series pairs W=8 L=20 a side fed from four copies of a tail unit into four copies of a folding source, so that the output branch stays one tail unit (0.54 uA) over the corners. The common-mode loop senses both outputs against vcm with two PMOS pairs and trims three eighths of the output sink current through a series-pair sink (W=1.5 L=8), beside a fixed series-pair sink (W=5 L=16) from vbn. The loop returns about 1.5 uS a side, which holds the output common mode within 11 mV of vcm at every corner.
 
 vga_cell_p
-    PMOS pair (W=40 L=1) on split 1 uA tails, R1p (W=1.25 L=3.5 halves) between the sources, NMOS folding sinks (three W=8 L=8 units a side), cascodes W=8 L=2 in weak inversion, PMOS cascoded output sources, and R2 as a chain of 24 devices W=0.84 L=3.3 with a partner chain W=3.36. The cascodes take their gate from a local replica, a vbp unit into a copy of the cascode standing on 290 kohm of poly, so the fold sits at 0.13 V to 0.16 V at every corner and the cascode keeps its saturation at the output's negative peak. Every folding sink is on the common-mode loop. Its loop diode is one sink unit held at the sinks' own drain voltage by a cascode copy, so the loop needs no correction current. The sense pairs (W=32 L=1) sit on split tails with 2.4 Mohm of poly between them, which keeps them linear over the swing and puts the crossover near 130 kHz.
+    PMOS pair (W=40 L=1) on split 1 uA tails, R1p (W=1.25 L=3.5 halves) between the sources, NMOS folding sinks (three W=8 L=8 units a side), cascodes W=8 L=2 in weak inversion, PMOS cascoded output sources, and R2 as a chain of 24 devices W=0.84 L=3.3 with a partner chain W=3.36. The cascodes take their gate from a local replica, a vbp unit into a copy of the cascode standing on 290 kohm of poly, so the fold sits at 0.13 V to 0.16 V at every corner and the cascode keeps its saturation at the output's negative peak. Every folding sink is on the common-mode loop. Its loop diode is one sink unit held at the sinks' own drain voltage by a cascode copy, so the loop needs no correction current. The sense pairs (W=32 L=1) sit on split tails with 2.4 Mohm of poly between them, which keeps them linear over the swing and puts the crossover near 130 kHz. The input tails take their gate from a local line vbt: one tail unit runs into a copy of half an input device with its gate at vcm, so it stands at the tails' own source-drain voltage, and a cascoded NMOS mirror sets its current to that of two sense-tail units held at the sense tails' drain voltage. The tails then carry the current that the sinks expect at every corner, also at sf_cold, where they are in triode, and the loop needs no correction current.
 
 Layout of the first cell
 ------------------------
 
-layout/vga_cell_n.tcl places the kit's devices through Magic's generators and wires them, and ``make layout`` writes build/layout/vga_cell_n.gds. The cell is 234.5 um by 115.6 um. The input pair is a common-centroid quad with dummies, R1 and R2 are interdigitated with their partners and dummies, the tails and folding sources of the two sides are interleaved, the four fold-bias copies of a tail unit stand at both ends of the two tail rows and the four fold-bias diodes among the folding sources, and R2 sits in an isolated p-well on deep n-well tied to vcm. Every port is labelled on metal4. ``signoff run signoff/vga_cell_n.toml`` passes DRC in both decks and LVS, and the extracted cell, loaded by the second cell and its own offset servo, has a bandwidth at maximum gain of 457 kHz at tt, 462 kHz at ss_cold and 443 kHz at ff_hot (at least 160 kHz). Its bench drives the cell from the real bias generator and splitter at VCTRL = 1.5 V, so the gate lines follow the corner.
+layout/vga_cell_n.tcl places the kit's devices through Magic's generators and wires them, and ``make layout`` writes build/layout/vga_cell_n.gds. The cell is 234.5 um by 115.6 um. The input pair is a common-centroid quad with dummies, R1 and R2 are interdigitated with their partners and dummies, each half of R2 and of its partner is one device of four fingers in series, the tails and folding sources of the two sides are interleaved, the four fold-bias copies of a tail unit stand at both ends of the two tail rows and the four fold-bias diodes among the folding sources, and R2 sits in an isolated p-well on deep n-well tied to vcm. Every port is labelled on metal4. ``signoff run signoff/vga_cell_n.toml`` passes DRC in both decks and LVS, and the extracted cell, loaded by the second cell and its own offset servo, has a bandwidth at maximum gain of 384 kHz at tt, 354 kHz at ss_cold and 400 kHz at ff_hot (at least 160 kHz). Its bench drives the cell from the real bias generator and splitter at VCTRL = 1.5 V, so the gate lines follow the corner.
 
 .. image:: img/vga_cell_n_layout.png
 
@@ -247,7 +248,8 @@ ac          AC sweep at VCTRL = 1.5 V, -3 dB point against the 1 kHz gain; also 
 thd         transient at 1 kHz, harmonics 2 to 10 over two whole periods; the drive is set from an AC run
             and corrected until the output is within 0.1% of 400 mVpp, and the level is printed
 noise       .noise at VCTRL = 1.5 V, 400 points a decade from 10 Hz to 20 kHz
-cmloop      Tian probe between cm_out and cm_ctl of each cell, voltage and current injection
+cmloop      Tian probe between cm_out and cm_ctl of each cell, voltage and current injection, at VCTRL =
+            0.9 V, 1.2 V and 1.5 V; the worst margin of each loop is its row
 startup     VDD, VREF, IBIAS, VCTRL and the input common mode ramp from zero in 10 us with no operating point;
             settled once both output common modes stay within 20 mV of their means over the last 100 us
             of a 1.2 ms run, and each mean less vcm is that cell's common-mode error

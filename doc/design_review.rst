@@ -450,3 +450,92 @@ The first cut of the servos (one sense pair of 8/2, mirrors dividing by about 30
      - minor
      - Updated with the rebuilt servos.
      - none
+
+Review of the second cell's tail replica
+----------------------------------------
+
+The second cell with its tails on the replica line vbt, before the first cell's R2 was split, was read against the specification and the plan by a reviewer who had no part in it, and worked through at the worst corners with scratch decks built from the sign-off's decks: operating points and the saturation margin of every new device, a loop probe of the vbt loop, start-ups from forced wrong states (``.ic``) at sf_cold, ss_cold and ff_hot, and 20-seed operating points of both cells' common modes at tt, ss_cold and sf_cold on the new design and on the design before it. THD in mismatch was run with the thd bench in the CI's 20 samples at ss_hot with this change alone. Noise, bandwidth, the servos and the layout were left to the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - One replica unit MTR sets all four tail units, 4.6 mV of the second cell's common mode per mV of its threshold. In 20 seeds the second cell's common-mode error had a sigma of 12.4 mV at tt (-27.5 mV to +27.7 mV), 13.9 mV at ss_cold (-29.1 mV to +28.6 mV) and 13.4 mV at sf_cold (-17.6 mV to +29.6 mV), against 9.6 mV at tt (-22.1 mV to +13.3 mV), -39.8 mV to -1.9 mV at ss_cold and -47.8 mV to -14.2 mV at sf_cold with the tails on vbp. The largest terms of a 1 mV budget are the loop diode MCD and MTR.
+     - moderate
+     - Not fixed. MTR as two units would halve the variance of its term for about 0.9 uW (about 59.4 uW at tt), and a 2 by 2 series-parallel MTR moved the common mode by +8.9 mV to +18.8 mV. The spread stands in signoff/pending (doc/failures.rst, second cell's common mode in mismatch).
+     - pending row cm_error_mismatch; no mismatch row of cm_error exists
+   * - B2
+     - MRP's gate sits at vcm, not at the second cell's real input common mode, so the second cell's common-mode error at sf_cold (+9.7 mV) follows the first cell's (-9.0 mV) one for one, and +12.1 mV with 0.95 V of input common mode.
+     - minor
+     - Kept: within 25 mV at every corner. Taking the gate from the first cell's output common mode would load it and add a path to its loop.
+     - row cm_error
+   * - B3
+     - THD at minimum gain at sf_cold rose from 0.931% to 0.948%, and 0.983% with 0.95 V of input common mode.
+     - minor
+     - Kept: met (0.946% and 0.982% in the sign-off run with the first cell's R2 split as well). R1's floor at sf_cold, 0.130 V against 0.15, is in signoff/pending.
+     - rows thd_min_gain, thd_min_gain_input_cm
+   * - B4
+     - The schematic's note gave the mirror devices as 10/8, and signoff/pending and doc/failures.rst still named the 26.3 mV error.
+     - minor
+     - The note reads 10/20. signoff/pending and doc/failures.rst carry the replica.
+     - none
+
+What held in the same runs: the vbt loop keeps 82 deg to 85 deg of phase margin, every ``.ic`` start-up converges to the right state at sf_cold, ss_cold and ff_hot, and every new device stays saturated at the corners that were run. THD at maximum gain in the CI's 20 samples at ss_hot was 2 of 20 over 1% (1.058% worst, sample 9) with this change alone. With the first cell's R2 split as well it is 0.58% to 0.86% there and 0.42% to 0.64% at tt (sign-off run, first cell extracted).
+
+Review of the first cell's split R2
+-----------------------------------
+
+The first cell with each half of R2 split into four 0.84/3 devices in series, together with the second cell's tail replica, was read against the specification and the plan by a reviewer who had no part in it and worked through at the worst corners with scratch copies of the sign-off's decks (first cell extracted). The reviewer ran the headroom of every device of the first cell's output branch over the cycle at VCTRL = 1.5 V with 400 mVpp out and +/-50 mV at the first cell's output at ss_hot, ff_hot, ss_cold and sf_cold, the common-mode loops at VCTRL = 0.9 V, 1.2 V and 1.5 V, seven forced start-up states each at sf_cold and ss_cold, each cell's own harmonics (phasors at the first cell's output and at the chain output) at the five corners with the split element and with the L=12 element before it, the element alone in a DC sweep, the thd bench in the first 4 of the CI's samples at sf_cold, Magic's DRC of the drawn cell, and the extracted chains of R2. KLayout's DRC, the noise, power, function, servo, model and split benches, the crossings and the remaining samples at sf_cold were left to the project's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - THD at maximum gain in mismatch at sf_cold: 1.23%, 0.33%, 0.66% and 1.12% in the first four of the CI's samples (0.57% on nominal devices). The chain rests there on cancellation: the second cell's own third harmonic is 0.77% and expansive, the first cell's 0.21% and compressive, and in samples 1 and 4 the second cell's own term is 1.32% and 1.22%. No row runs mismatch at sf_cold.
+     - serious
+     - Open. Scratch runs found the mechanism (doc/failures.rst, THD in mismatch at sf_cold): the second cell's 2 kHz common-mode ripple, which grows as its output common mode leaves vcm, and that common mode spreads in mismatch. In the CI's 20 samples at sf_cold THD at maximum gain is 0.27% to 1.30%, 6 over 1% (thd bench, outside CI). Three scratch attempts are recorded there, none kept.
+     - pending row thd_max_gain_mismatch_sf_cold
+   * - L2
+     - The split lowers the element's third harmonic through the kit model's short-channel terms, mostly when hot (0.32% against 0.55% at ss_hot for the element alone, 0.48% against 0.51% at ss_cold). By long-channel theory a series chain equals one device of the whole length.
+     - moderate
+     - Kept, and written into doc/failures.rst and the datasheet: without this gain THD at maximum gain at ss_hot would be about 0.88% on nominal devices.
+     - rows thd_max_gain and its mismatch twins, through the kit's models only
+   * - L3
+     - The cmloop bench ran at VCTRL = 1.2 V only. At 1.5 V the first cell's loop keeps 54.2 deg at ss_cold (59.7 deg at 1.2 V), the same within about 1 deg with the element before the split.
+     - minor
+     - The cmloop bench now runs each loop at 0.9 V, 1.2 V and 1.5 V and reports the worst margin: 54.2 deg to 62.4 deg for the first cell and 65.3 deg to 72.3 deg for the second over the five corners.
+     - rows cm_phase_margin_cell1, cm_phase_margin_cell2
+   * - L4
+     - r2a_floor fell by about 9 mV with the copy at L=3, only through the kit's threshold at short length, while THD improved. With +/-50 mV of offset the drain-end device of the chain stays at least 30.5 mV below its saturation voltage (ss_cold).
+     - minor
+     - Kept in signoff/pending with the figure from a copy of the drawn device.
+     - row r2a_floor (pending)
+   * - L5
+     - The model bench still took the first cell's output sinks as 6/16 and 1/8, the sizes before the stronger common-mode loop (5/16 and 1.5/8 as drawn).
+     - minor
+     - The model bench's units are 5/16 and 1.5/8.
+     - row model_agreement
+   * - L6
+     - At sf_cold a forced differential state (o1p at 1.6 V, o1n at 0 V) drives both servo integrators to their ends. The outputs stay saturated for about 1 s and are still settling at 3 s (first cell's output at -0.28 mV, chain output at +8.8 mV). It is not a latch.
+     - minor
+     - The datasheet states it. The servo bench covers power-up only.
+     - none
+   * - L7
+     - Stale text in the work tree while it was being edited: a placeholder in the README, the datasheet's 0.89% at ss_hot and its pending THD row, and no record of a sign-off of vga_cell_n after the change.
+     - minor
+     - Updated. ``signoff run signoff/vga_cell_n.toml`` on the split cell ends in SIGNOFF PASS.
+     - none
+
+What held in the same runs: with 400 mVpp out and +/-50 mV at the first cell's output, the folding sources keep at least 86 mV above their saturation voltage (sf_cold), the PMOS cascodes 588 mV, the output sinks 171 mV and the input pair 645 mV, and the drain-end device of R2's main chain stays at least 30.5 mV below its saturation voltage (ss_cold), 65.5 mV at ss_hot. The partner's drain-end device passes its saturation voltage by up to 12 mV when cold, where it carries at most 0.1% of the element's current. All seven forced states at sf_cold and ss_cold reach the first cell's common mode within 20 mV in 20 us or less. At tt, ss_hot and ff_hot both cells' third harmonics are compressive and add. The extracted R2 is two chains of four devices to r2m on vg2a and two to r2mx on vg2ax, every bulk on vcm, and Magic's DRC of the cell gives 0 errors.

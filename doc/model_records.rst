@@ -20,43 +20,43 @@ Linearity at every corner and crossing
      - Linearity (dB)
      - Result
    * - tt
-     - 0.634
+     - 0.645
      - met
    * - ss_cold
-     - 1.233
+     - 1.215
      - met
    * - ss_hot
-     - 0.801
+     - 0.815
      - met
    * - ff_hot
-     - 0.742
+     - 0.754
      - met
    * - ss_hv_cold
-     - 0.534
+     - 0.744
      - met
    * - ff_lv_cold
-     - 0.948
+     - 0.918
      - met
    * - ff_lv_hot
-     - 0.786
+     - 0.790
      - met
    * - sf_cold
-     - 1.023
+     - 1.058
      - met
    * - sf_hot
-     - 0.686
+     - 0.701
      - met
    * - fs_cold
-     - 1.164
+     - 1.141
      - met
    * - fs_hot
-     - 0.874
+     - 0.880
      - met
    * - ss_rclow_cold
-     - 1.364
+     - 1.312
      - met
    * - ff_rchigh_hot
-     - 0.628
+     - 0.638
      - met
 
 Linearity in mismatch at tt
@@ -66,5 +66,5 @@ In mismatch, the gate lines and bias nodes come from the sample's own chain, but
 copies of the triode devices and of the source units take draws of their own, so
 each sample's laws are statistically like the chain's devices, not the same devices.
 
-200 fixed-seed samples: mean 0.636 dB, sigma 0.061 dB, from 0.466 dB to 0.777 dB (sample 119).
+200 fixed-seed samples: mean 0.654 dB, sigma 0.067 dB, from 0.460 dB to 0.887 dB (sample 120).
 Every sample meets the limit.

@@ -13,7 +13,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 LAW_CORNERS = ["tt", "ss_cold", "ff_hot"]
 SPREAD_CORNERS = ["tt", "ss_hot"]
 SERVO_CORNERS = ["tt", "ss_hot", "ff_hot"]
-AGC_CORNERS = ["tt", "sf_cold"]
+AGC_CORNERS = ["tt", "ff_hot", "sf_cold"]
 SOURCE = "first cell extracted"
 
 
