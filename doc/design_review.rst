@@ -505,7 +505,7 @@ The first cell with each half of R2 split into four 0.84/3 devices in series, to
    * - L1
      - THD at maximum gain in mismatch at sf_cold: 1.23%, 0.33%, 0.66% and 1.12% in the first four of the CI's samples (0.57% on nominal devices). The chain rests there on cancellation: the second cell's own third harmonic is 0.77% and expansive, the first cell's 0.21% and compressive, and in samples 1 and 4 the second cell's own term is 1.32% and 1.22%. No row runs mismatch at sf_cold.
      - serious
-     - Open. Scratch runs found the mechanism (doc/failures.rst, THD in mismatch at sf_cold): the second cell's 2 kHz common-mode ripple, which grows as its output common mode leaves vcm, and that common mode spreads in mismatch. In the CI's 20 samples at sf_cold THD at maximum gain is 0.27% to 1.30%, 6 over 1% (thd bench, outside CI). Three scratch attempts are recorded there, none kept.
+     - Open. Scratch runs found the mechanism (doc/failures.rst, THD in mismatch at sf_cold): the second cell's 2 kHz common-mode ripple, which grows as its output common mode leaves vcm, and that common mode spreads in mismatch. In the CI's 20 samples at sf_cold THD at maximum gain is 0.27% to 1.30%, 6 over 1% (thd bench, outside CI). Four scratch attempts are recorded there, none kept.
      - pending row thd_max_gain_mismatch_sf_cold
    * - L2
      - The split lowers the element's third harmonic through the kit model's short-channel terms, mostly when hot (0.32% against 0.55% at ss_hot for the element alone, 0.48% against 0.51% at ss_cold). By long-channel theory a series chain equals one device of the whole length.

@@ -192,13 +192,14 @@ THD in mismatch at sf_cold (open)
     - The common-mode sense reference 13 mV lower or higher, which moved the output common mode from 0.413 V to 0.393 V and 0.435 V: 0.30% and 1.48%, with the output common mode carrying 1.8 mV and 5.1 mV at 2 kHz against 3.2 mV.
     - 50 mV more headroom on the four sense tails at the same gate-source voltage: the 2 kHz ripple fell to 0.07 mV and the second cell's term became 0.29% compressive.
 
-    So the cause is common-mode ripple at twice the signal frequency. It moves R2's overdrive, which is referred to the output common mode, about 0.37% of expansive third harmonic per mV of ripple. At sf_cold the sense tails sit at the edge of saturation (their pairs' sources are about 1.1 V above the outputs), and the tail on the high output leaves it at the peaks, the more so as the output common mode sits higher. In mismatch the second cell's output common mode spreads by about 13 mV (second cell's common mode in mismatch, above), and the samples with a high common mode miss. Giving the sense tails headroom alone is not a fix: at VCTRL = 1.2 V the same scratch copy raised THD at sf_cold from 0.43% to 1.12%, with 3.4 mV of ripple against 0.3 mV. At that control a second source of 2 kHz ripple is larger, and on nominal devices the two cancel. It was not separated. The second cell's input swings about twice as far there as at maximum gain, so the even-order common-mode current of its input pair is the likely one. THD at VCTRL = 1.2 V at sf_cold therefore also rests on a cancellation. Both need the second cell's common-mode loop to return more current at 2 kHz, which its phase margin limits today (second cell's common-mode loop at 18 deg of phase margin, above), or R2's gate lines referred to the output common mode. Three attempts in scratch copies of the thd bench, none kept:
+    So the cause is common-mode ripple at twice the signal frequency. It moves R2's overdrive, which is referred to the output common mode, about 0.37% of expansive third harmonic per mV of ripple. At sf_cold the sense tails sit at the edge of saturation (their pairs' sources are about 1.1 V above the outputs), and the tail on the high output leaves it at the peaks, the more so as the output common mode sits higher. In mismatch the second cell's output common mode spreads by about 13 mV (second cell's common mode in mismatch, above), and the samples with a high common mode miss. Giving the sense tails headroom alone is not a fix: at VCTRL = 1.2 V the same scratch copy raised THD at sf_cold from 0.43% to 1.12%, with 3.4 mV of ripple against 0.3 mV. At that control a second source of 2 kHz ripple is larger, and on nominal devices the two cancel. It was not separated. The second cell's input swings about twice as far there as at maximum gain, so the even-order common-mode current of its input pair is the likely one. THD at VCTRL = 1.2 V at sf_cold therefore also rests on a cancellation. Both need the second cell's common-mode loop to return more current at 2 kHz, which its phase margin limits today (second cell's common-mode loop at 18 deg of phase margin, above), or R2's gate lines referred to the output common mode. Four attempts in scratch copies of the thd bench, none kept:
 
     1. Input tails and their replica unit four times wider (W=16, L=8), for a lower saturation voltage: no change at maximum gain at sf_cold (0.75% of the second cell's own expansive term).
     2. Low-threshold sense pairs and MSR (pfet_01v8_lvt, same sizes): at sf_cold the ripple at maximum gain fell to 0.8 mV, but at VCTRL = 1.2 V the input tails' ripple was left alone (3.9 mV, 1.24% THD). With the input tails at W=32 as well, both cells became compressive at sf_cold, 0.70% at maximum gain and 0.46% at VCTRL = 1.2 V. But at tt, ss_hot and ff_hot the low-threshold pairs' sources sit too close to their drains, and the loop lost the output common mode (0.37 V, 0.30 V and 0.26 V, with 15 mV to 160 mV of 2 kHz ripple).
     3. A low-threshold input pair, with MRP and the splitter's replica of the pair: the sources fall by about 0.3 V, and R1p's gate line would have to sit below ground, so the gain collapsed at tt and sf_cold.
+    4. Input tails and MTR at W=16 L=8, and the four sense tails at W=8 L=8 on vbt, at the same low density: the 2 kHz ripple at maximum gain fell to 0.03 mV to 0.6 mV at the five corners, but each sense tail at its own drain voltage (0.54 V at tt) carried 5.6% more than half of MTR at 0.47 V, and the output common mode sat 35 mV to 50 mV low at every corner. THD at VCTRL = 1.2 V then rose to 1.05% at ss_hot and 1.10% at ff_hot.
 
-    With ideal sources that give both the sense tails and the input tails 50 mV more headroom at sf_cold, THD is 0.48% at maximum gain and 0.48% at VCTRL = 1.2 V with both cells compressive, which is the target for the next design step: headroom for both tails at sf_cold without losing it at the hot corners. The spread stands in signoff/pending as thd_max_gain_mismatch_sf_cold. No row of the specification runs mismatch at sf_cold.
+    With ideal sources that give both the sense tails and the input tails 50 mV more headroom at sf_cold, THD is 0.48% at maximum gain and 0.48% at VCTRL = 1.2 V with both cells compressive, which is the target for the next design step: headroom for both tails at sf_cold without losing it at the hot corners. Attempt 4 shows that low-density sense tails need a replica of their own, held at their own drain voltage, because the loop's common mode moves by about 8 mV per percent of sense-tail current. The spread stands in signoff/pending as thd_max_gain_mismatch_sf_cold. No row of the specification runs mismatch at sf_cold.
 
 THD at VCTRL = 1.2 V at ff, 1.62 V, 105 C (open)
     The crossings run gives 1.05% of THD at 400 mVpp and VCTRL = 1.2 V at ff, 1.62 V and 105 C, and 0.97% at sf, 1.62 V and 105 C. At the ff_hot corner (1.98 V) it is 0.75%. A harmonic split there (scratch copy of the thd bench) puts 0.71% of compressive third harmonic in the second cell and 0.04% in the first. Which devices of the second cell give it when hot at that control was not separated. It stands in signoff/pending as crossing_thd.
