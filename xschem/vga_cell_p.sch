@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {second gain cell, PMOS input} -1760 -1300 0 0 0.6 0.6 {}
-T {tails, two 4/8 units a side at 0.50 uA each on vbt
-unit size kept, long tails moved THD} -1040 -1125 0 0 0.25 0.25 {}
+T {tails, two 16/8 units a side at 0.50 uA each on vbt
+wide for a low saturation voltage: 4/8 units were in triode
+at sf_cold and put 2 kHz ripple on the output common mode} -1040 -1125 0 0 0.25 0.25 {}
 T {input pair 40/1 at 1.01 uA a side
 weak inversion, gm 17.7 uS at tt
 wells on their sources for headroom} -1130 -700 0 0 0.25 0.25 {}
@@ -25,7 +26,7 @@ and 400 mVpp, against 1.04% for three 0.42/17} -250 -775 0 0 0.25 0.25 {}
 T {R2 partner, the same chain at 3.36/3.3 on vg2bx
 0.53 V below vg2b at tt, so it is off at maximum gain
 and, four times wider, still stretches the range at minimum} -250 -245 0 0 0.25 0.25 {}
-T {common-mode loop, split tails 4/16 at 0.25 uA from vbp
+T {common-mode loop, split tails 8/8 at 0.25 uA on vbs
 RDA, RDB 2.4 Mohm between each pair's tails keep the pairs
 linear over the swing and the offset and set the crossover
 near 130 kHz, 72 deg of phase margin at tt
@@ -336,14 +337,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} -70 420 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 0 470 3 0 {name=l17 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -1180 -1060 0 0 {name=MTA[1:0]
-W=4
+W=16
 L=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -488,14 +489,14 @@ model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} -140 50 0 1 {name=l42 sig_type=std_logic lab=vcm}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -1060 0 1 {name=MTB[1:0]
-W=4
+W=16
 L=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -726,14 +727,14 @@ C {devices/lab_pin.sym} -1480 440 3 0 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1540 390 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} -1480 345 0 1 {name=l84 sig_type=std_logic lab=xcas}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -90 0 1 {name=MCTA1
-W=4
-L=16
+W=8
+L=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -742,14 +743,14 @@ sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -90 0 0 {name=MCTA2
-W=4
-L=16
+W=8
+L=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -781,20 +782,20 @@ C {devices/lab_pin.sym} 480 -150 1 0 {name=l90 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -150 1 0 {name=l91 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 -90 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 240 -90 0 1 {name=l93 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 -90 0 1 {name=l94 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 160 -90 0 0 {name=l95 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 520 -90 0 1 {name=l94 sig_type=std_logic lab=vbs}
+C {devices/lab_pin.sym} 160 -90 0 0 {name=l95 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 340 -40 1 0 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 480 -40 0 1 {name=l97 sig_type=std_logic lab=cta1}
 C {devices/lab_wire.sym} 200 -40 0 0 {name=l98 sig_type=std_logic lab=cta2}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -90 0 0 {name=MCTB1
-W=4
-L=16
+W=8
+L=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -803,14 +804,14 @@ sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -180 -90 0 1 {name=MCTB2
-W=4
-L=16
+W=8
+L=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -842,8 +843,8 @@ C {devices/lab_pin.sym} -480 -150 1 0 {name=l100 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -200 -150 1 0 {name=l101 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -440 -90 0 1 {name=l102 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -240 -90 0 0 {name=l103 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -520 -90 0 0 {name=l104 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} -160 -90 0 1 {name=l105 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -520 -90 0 0 {name=l104 sig_type=std_logic lab=vbs}
+C {devices/lab_pin.sym} -160 -90 0 1 {name=l105 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} -340 -40 1 0 {name=l106 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} -480 -40 0 0 {name=l107 sig_type=std_logic lab=ctb1}
 C {devices/lab_wire.sym} -200 -40 0 1 {name=l108 sig_type=std_logic lab=ctb2}
@@ -965,14 +966,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} -1420 -350 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1480 -300 3 0 {name=l128 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -1640 -560 0 0 {name=MTR
-W=4
+W=16
 L=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0
@@ -1041,3 +1042,107 @@ C {devices/capa.sym} -1760 -400 0 0 {name=Cw_vbt
 m=1
 value=10f}
 C {devices/lab_pin.sym} -1760 -350 3 0 {name=l136 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -1940 -560 0 0 {name=MST[1:0]
+W=8
+L=8
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1940 -470 0 0 {name=MSR2
+W=64
+L=1
+nf=1
+mult=1
+ad=18.56
+pd=128.58
+as=18.56
+ps=128.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1900 -410 0 1 {name=MNSC2
+W=8
+L=2
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1900 -350 0 1 {name=MNS2
+W=10
+L=20
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+N -1920 -620 -1920 -590 {}
+N -1920 -560 -1900 -560 {}
+N -1920 -530 -1920 -500 {}
+N -1920 -470 -1900 -470 {}
+N -1900 -470 -1900 -515 {}
+N -1900 -515 -1920 -515 {}
+N -1960 -560 -2020 -560 {}
+N -2020 -560 -2020 -440 {}
+N -2060 -440 -1920 -440 {}
+N -1920 -410 -1950 -410 {}
+N -1920 -350 -1950 -350 {}
+N -1920 -320 -1920 -300 {}
+N -1880 -350 -1860 -350 {}
+N -1860 -350 -1860 -270 {}
+N -1860 -270 -1550 -270 {}
+N -1550 -270 -1550 -350 {}
+N -2060 -430 -2060 -440 {}
+N -2060 -370 -2060 -350 {}
+C {devices/lab_pin.sym} -1920 -620 1 0 {name=l140 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1900 -560 0 1 {name=l141 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} -1920 -515 0 0 {name=l142 sig_type=std_logic lab=ssr}
+C {devices/lab_pin.sym} -1960 -470 0 0 {name=l143 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} -1880 -410 0 1 {name=l144 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} -1950 -410 0 0 {name=l145 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1950 -350 0 0 {name=l146 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1920 -300 3 0 {name=l147 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} -2020 -500 0 0 {name=l148 sig_type=std_logic lab=vbs}
+C {devices/capa.sym} -2060 -400 0 0 {name=Cw_vbs
+m=1
+value=10f}
+C {devices/lab_pin.sym} -2060 -350 3 0 {name=l149 sig_type=std_logic lab=VSS}
+T {sense-tail bias, a local line vbs for MCTA1, MCTA2, MCTB1, MCTB2
+MST, two sense-tail units 8/8, stands on MSR2, a copy of MSR with its
+gate at vcm, so MST's drain sits where the sense tails' drains sit;
+MNS2 sinks the current of MPR, so each sense tail carries what one
+4/16 unit on vbp carries at the sense tails' headroom
+8/8 at 0.25 uA keeps about 0.09 V of saturation voltage against 0.16 V
+for 4/16, so the sense tails stay saturated at the output's peaks
+at sf_cold; on vbp the tail on the high output left saturation there
+and put 2 kHz ripple on the output common mode} -2480 -250 0 0 0.25 0.25 {}
