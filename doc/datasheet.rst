@@ -1,7 +1,7 @@
 frictiongain datasheet
 ======================
 
-frictiongain amplifies a differential vibration signal with a gain set by one control voltage, VCTRL. The gain in dB rises linearly with VCTRL, from about -13 dB at 0.9 V to about +35 dB at 1.5 V at tt, and the whole chain draws 58.5 uW. Two slow servos null each cell's output offset, so the chain passes no DC: its high-pass corner sits under 1 Hz and 10 Hz is untouched. It runs from 1.62 V to 1.98 V at -40 C to 105 C. It is built in SKY130 from nfet_01v8 and pfet_01v8 devices, the kit's res_high_po and res_xhigh_po resistors and its MIM capacitors.
+frictiongain amplifies a differential vibration signal with a gain set by one control voltage, VCTRL. The gain in dB rises linearly with VCTRL, from about -13 dB at 0.9 V to about +35 dB at 1.5 V at tt, and the whole chain draws 59.4 uW. Two slow servos null each cell's output offset, so the chain passes no DC: its high-pass corner sits under 1 Hz and 10 Hz is untouched. It runs from 1.62 V to 1.98 V at -40 C to 105 C. It is built in SKY130 from nfet_01v8 and pfet_01v8 devices, the kit's res_high_po and res_xhigh_po resistors and its MIM capacitors.
 
 Two folded-cascode gain cells are cascaded. In each cell a triode MOS device R1 degenerates the input pair and a triode MOS device R2 loads the outputs, and the two are driven by opposite control lines. A control splitter turns VCTRL into the gate lines, and a bias generator runs every block from a 1 uA bench current. An offset servo around each cell senses the cell's outputs, integrates their difference on 36 pF and returns a small correcting current into the same outputs.
 
@@ -28,7 +28,7 @@ Two folded-cascode gain cells are cascaded. In each cell a triode MOS device R1 
 Where the figures come from
 ---------------------------
 
-Unless a figure says otherwise, it comes from ``signoff run signoff/frictiongain.toml`` (the CI run of this release, which ``make signoff`` repeats). In that run the first cell, vga_cell_n, is simulated from its extracted layout (capacitance only), and bias_gen, ctrl_split, dc_servo and vga_cell_p from their schematics with estimated wire loads. Those figures are marked *extracted* below. Figures marked *model* come from the gain-law model, which the same run evaluates in its model bench. The figures of the split, cmloop and model benches come from ``signoff sim signoff/frictiongain.toml split``, ``cmloop`` and ``model`` at the five corners on this state of the project, the benches that the sign-off run uses, because those benches changed after the last sign-off run. The layout figures come from ``signoff run signoff/vga_cell_n.toml``. Longer records through the model are in doc/model_records.rst (``make model-records``), and the crossings of the specified ranges are in doc/crossings.rst (``make crossings``).
+Unless a figure says otherwise, it comes from ``signoff run signoff/frictiongain.toml`` (the CI run of this release, which ``make signoff`` repeats). In that run the first cell, vga_cell_n, is simulated from its extracted layout (capacitance only), and bias_gen, ctrl_split, dc_servo and vga_cell_p from their schematics with estimated wire loads. Those figures are marked *extracted* below. Figures marked *model* come from the gain-law model, which the same run evaluates in its model bench. The layout figures come from ``signoff run signoff/vga_cell_n.toml``. Longer records through the model are in doc/model_records.rst (``make model-records``), and the crossings of the specified ranges are in doc/crossings.rst (``make crossings``).
 
 Ports
 -----
@@ -36,7 +36,7 @@ Ports
 ============ ========= =============================================== ==================================================
 Port         Direction Level                                           Limits and notes
 ============ ========= =============================================== ==================================================
-VDD, VSS     supply    1.62 V to 1.98 V, 0 V                           58.5 uW at 1.8 V, tt (at most 60 uW)
+VDD, VSS     supply    1.62 V to 1.98 V, 0 V                           59.4 uW at 1.8 V, tt (at most 60 uW)
 INP, INN     input     common mode 0.9 V, +/-50 mV                     up to 200 mVpp differential at minimum gain,
                                                                        DC-coupled; the benches drive them through 1 kohm
 OUTP, OUTN   output    common mode 0.40 V (vcm), within 25 mV          400 mVpp differential at maximum gain;
@@ -78,7 +78,7 @@ Each NMOS element has a partner device. In the first cell the partner is the siz
 
 .. image:: img/gain_law.png
 
-The deviation from a least-squares line, over the 36 dB window centred on the mid-range gain, stays within 1.14 dB at every corner (extracted, worst at ss_cold) and within 1.13 dB in the model.
+The deviation from a least-squares line, over the 36 dB window centred on the mid-range gain, stays within 1.00 dB at every corner (extracted, worst at ss_cold) and within 1.00 dB in the model.
 
 .. image:: img/linearity.png
 
@@ -98,20 +98,20 @@ The input-referred noise of the model sums, for each cell, R1's thermal noise ti
 ============================================ ======= ======= ======== ======= ======= =======
 Figure                                       Source  tt      ss_cold  ss_hot  ff_hot  sf_cold
 ============================================ ======= ======= ======== ======= ======= =======
-Largest gain difference, row model_agreement model   0.101   0.161    0.164   0.070   0.127
-Gain at maximum control (dB)                 model   35.40   39.28    34.25   31.64   38.09
-                                             extr.   35.34   39.11    34.28   31.70   37.96
-Gain range (dB)                              model   47.97   48.27    44.26   43.32   46.91
-                                             extr.   48.02   48.10    44.45   43.45   46.82
-Deviation from the dB-linear fit (dB)        model   0.605   1.133    0.753   0.709   0.962
-                                             extr.   0.561   1.137    0.723   0.693   0.977
-Input noise, 10 Hz to 20 kHz (uVrms)         model   20.48   16.34    33.76   27.18   15.34
-                                             extr.   20.51   16.40    33.84   27.26   15.38
+Largest gain difference, row model_agreement model   0.101   0.175    0.162   0.074   0.122
+Gain at maximum control (dB)                 model   35.43   38.57    34.30   31.58   36.34
+                                             extr.   35.37   38.40    34.33   31.64   36.22
+Gain range (dB)                              model   47.90   49.43    44.19   43.24   48.57
+                                             extr.   47.94   49.28    44.38   43.37   48.46
+Deviation from the dB-linear fit (dB)        model   0.610   0.997    0.758   0.706   0.781
+                                             extr.   0.588   1.004    0.729   0.690   0.799
+Input noise, 10 Hz to 20 kHz (uVrms)         model   20.47   16.38    33.74   27.16   15.45
+                                             extr.   20.51   16.45    33.82   27.23   15.50
 ============================================ ======= ======= ======== ======= ======= =======
 
 At tt the model's noise budget at maximum gain is, in uVrms: first cell tails 12.1, first cell outputs (folding sources and sinks) 12.1, first cell R1 7.2, first cell pair 6.6, first cell R2 2.0, second cell 5.0 in all, source resistance 0.8.
 
-At a 1 mV control step the model's deviation from the dB-linear fit stays within 1.31 dB at every corner and crossing (worst at ss, 1.62 V, -40 C with low poly), and within 0.89 dB in each of 200 mismatch samples at tt. doc/model_records.rst lists both, from the two ``signoff sim`` commands of ``make model-records`` on this state of the project. The noise budget above is from the model bench at tt on this state.
+At a 1 mV control step the model's deviation from the dB-linear fit stays within 1.17 dB at every corner and crossing (worst at ss, 1.62 V, -40 C with low poly), and within 0.89 dB in each of 200 mismatch samples at tt. doc/model_records.rst lists both, from the two ``signoff sim`` commands of ``make model-records`` on this state of the project. The noise budget above is from the model bench at tt on this state.
 
 Results
 -------
@@ -121,27 +121,27 @@ Every row below is from transistors with the first cell extracted (*extracted*),
 ================================================== ================ ======= ======== ======= ======= =======
 Row                                                Limit            tt      ss_cold  ss_hot  ff_hot  sf_cold
 ================================================== ================ ======= ======== ======= ======= =======
-Gain at maximum control (dB)                       at least 26      35.3    39.1     34.3    31.7    38.0
-Gain range (dB)                                    at least 40      48.0    48.1     44.4    43.4    46.8
-Deviation from the dB-linear fit (dB)              at most 1.5      0.56    1.14     0.72    0.69    0.98
--3 dB bandwidth at maximum gain (kHz)              at least 40      68.4    79.2     45.4    55.9    82.1
-THD, 400 mVpp out, maximum gain (%)                at most 1        0.50    0.28     0.69    0.67    0.57
-THD, 400 mVpp out, VCTRL = 1.2 V (%)               at most 1        0.42    0.57     0.65    0.75    0.43
-THD, 200 mVpp in, minimum gain (%)                 at most 1        0.48    0.78     0.36    0.30    0.95
-Input noise, 10 Hz to 20 kHz (uVrms)               at most 50       20.5    16.4     33.8    27.3    15.4
-Phase margin, first cell's loop (deg)              at least 50      57.5    54.2     57.7    62.4    55.4
-Phase margin, second cell's loop (deg)             at least 50      69.6    72.2     69.5    65.3    72.3
-Start-up settling (us)                             at most 1000     60.2    62.3     64.1    58.6    60.4
-Output common-mode error, either cell (mV)         at most 25       6.4     3.3      3.4     10.8    9.7
-Transient gain span (dB)                           at least 40      47.9    48.0     44.4    43.4    47.0
-Servo high-pass corner (Hz)                        at most 1        0.59    0.51     0.44    0.85    0.70
-Gain at 10 Hz below gain at 1 kHz (dB)             at most 0.5      -0.05   -0.04    -0.06   -0.07   -0.04
-Servo settling from power-up (s)                   at most 2        1.14    1.78     0.53    0.23    1.23
-Model against transistors (dB)                     at most 1        0.10    0.16     0.16    0.07    0.13
-Supply power (uW)                                  at most 60       58.5
+Gain at maximum control (dB)                       at least 26      35.4    38.4     34.3    31.6    36.2
+Gain range (dB)                                    at least 40      47.9    49.3     44.4    43.4    48.5
+Deviation from the dB-linear fit (dB)              at most 1.5      0.59    1.00     0.73    0.69    0.80
+-3 dB bandwidth at maximum gain (kHz)              at least 40      68.5    79.6     45.4    56.8    85.8
+THD, 400 mVpp out, maximum gain (%)                at most 1        0.50    0.57     0.68    0.67    0.30
+THD, 400 mVpp out, VCTRL = 1.2 V (%)               at most 1        0.43    0.23     0.64    0.78    0.30
+THD, 200 mVpp in, minimum gain (%)                 at most 1        0.49    0.72     0.36    0.30    0.81
+Input noise, 10 Hz to 20 kHz (uVrms)               at most 50       20.5    16.4     33.8    27.2    15.5
+Phase margin, first cell's loop (deg)              at least 50      57.4    54.5     57.6    62.4    55.5
+Phase margin, second cell's loop (deg)             at least 50      69.4    70.0     69.2    65.1    66.8
+Start-up settling (us)                             at most 1000     58.5    61.1     62.6    57.1    59.3
+Output common-mode error, either cell (mV)         at most 25       6.4     3.3      3.4     10.8    9.0
+Transient gain span (dB)                           at least 40      47.8    49.0     44.3    43.3    48.3
+Servo high-pass corner (Hz)                        at most 1        0.59    0.51     0.44    0.84    0.68
+Gain at 10 Hz below gain at 1 kHz (dB)             at most 0.5      -0.05   -0.04    -0.06   -0.06   -0.04
+Servo settling from power-up (s)                   at most 2        1.14    1.72     0.53    0.23    1.12
+Model against transistors (dB)                     at most 1        0.10    0.18     0.16    0.07    0.12
+Supply power (uW)                                  at most 60       59.4
 ================================================== ================ ======= ======== ======= ======= =======
 
-THD meets its limit at every corner at maximum gain, at VCTRL = 1.2 V (a row of the project's own, because an AGC loop holds the output at its set level at every gain) and at minimum gain, and the THD bench holds the output at 400 mVpp within 0.1% everywhere. Each R2 element is a chain of short devices in series, which lowers its third harmonic when hot in the kit's models (0.69% at ss_hot, about 0.88% with one long device). That gain comes from the models' short-channel terms, so silicon may show less of it. The second cell's output common mode is held within 9.7 mV of vcm at every corner by a replica of its input tails (doc/failures.rst). The first cell's is within 10.8 mV. The bandwidth at ss_hot meets its row by 13.4%. With both servos closed the chain is a high-pass whose corner stays under 0.85 Hz at every corner, and its gain at 10 Hz is within 0.07 dB of its gain at 1 kHz. After power-up the output offset settles within 5 mV of its final value in 0.23 s (ff_hot) to 1.78 s (ss_cold). The phase margins are the worst of VCTRL = 0.9 V, 1.2 V and 1.5 V. The first cell's loop has the least margin at maximum gain. After an overload that drives the servos to their ends, recovery takes longer than power-up: in a scratch run at sf_cold that forced the first cell's outputs apart, the outputs stayed saturated for about 1 s and the output was still 8.8 mV from its final offset at 3 s. The two servos are cascaded first-order high-passes.
+THD meets its limit at every corner at maximum gain, at VCTRL = 1.2 V (a row of the project's own, because an AGC loop holds the output at its set level at every gain) and at minimum gain, and the THD bench holds the output at 400 mVpp within 0.1% everywhere. Each R2 element is a chain of short devices in series, which lowers its third harmonic when hot in the kit's models (0.68% at ss_hot, about 0.88% with one long device). That gain comes from the models' short-channel terms, so silicon may show less of it. The second cell's output common mode is held within 9 mV of vcm at every corner by replicas of its input tails and of its common-mode sense tails (doc/failures.rst). Supply power is 59.4 uW at tt, 1% under its limit. The first cell's is within 10.8 mV. The bandwidth at ss_hot meets its row by 13.4%. With both servos closed the chain is a high-pass whose corner stays under 0.85 Hz at every corner, and its gain at 10 Hz is within 0.07 dB of its gain at 1 kHz. After power-up the output offset settles within 5 mV of its final value in 0.23 s (ff_hot) to 1.72 s (ss_cold). The phase margins are the worst of VCTRL = 0.9 V, 1.2 V and 1.5 V. The first cell's loop has the least margin at maximum gain. After an overload that drives the servos to their ends, recovery takes longer than power-up: in a scratch run at sf_cold that forced the first cell's outputs apart, the outputs stayed saturated for about 1 s and the output was still 8.8 mV from its final offset at 3 s. The two servos are cascaded first-order high-passes.
 
 Mismatch
 ~~~~~~~~
@@ -151,23 +151,23 @@ Each row below is judged in 20 fixed-seed samples (extracted), at tt and, where 
 ============================================ ================ ============================ ============================
 Figure                                       Limit            CI's draw                    Second draw (seed 2)
 ============================================ ================ ============================ ============================
-Gain at maximum control, tt (dB)             at least 26      33.3 to 38.1 (sigma 1.31)    32.9 to 38.3 (sigma 1.60)
-Gain at maximum control, ss_hot (dB)         at least 26      32.5 to 36.5 (sigma 1.11)
-Gain at maximum control, ff_hot (dB)         at least 26      30.1 to 34.0 (sigma 1.09)    29.4 to 34.2 (sigma 1.32)
-Gain range, tt (dB)                          at least 40      46.0 to 50.1 (sigma 1.25)    45.9 to 50.1 (sigma 1.20)
-Gain range, ss_hot (dB)                      at least 40      42.6 to 46.4 (sigma 1.09)
-Gain range, ff_hot (dB)                      at least 40      41.9 to 44.9 (sigma 0.96)    42.1 to 45.0 (sigma 0.87)
-Deviation from the dB-linear fit, tt (dB)    at most 1.5      0.49 to 0.68                 0.44 to 0.74
-Output offset at maximum gain, tt (mV)       +/-100           -4.5 to +4.4 (sigma 2.1)     -3.0 to +5.5 (sigma 2.2)
-Output offset at maximum gain, ss_hot (mV)   +/-100           -1.5 to +6.3 (sigma 2.0)
-Output offset at maximum gain, ff_hot (mV)   +/-100           -2.4 to +5.9 (sigma 2.0)     -2.0 to +5.8 (sigma 1.9)
-THD at maximum gain, tt                      at most 1%       0.42% to 0.64%, none over    0.38% to 0.74%, none over
-THD at maximum gain, ss_hot                  at most 1%       0.58% to 0.86%, none over
-THD at maximum gain, sf_cold                 at most 1%       0.27% to 1.30%, 6 over,
-                                                              open
+Gain at maximum control, tt (dB)             at least 26      33.6 to 38.0 (sigma 1.26)    32.8 to 37.5 (sigma 1.56)
+Gain at maximum control, ss_hot (dB)         at least 26      32.8 to 36.4 (sigma 1.07)
+Gain at maximum control, ff_hot (dB)         at least 26      30.0 to 33.8 (sigma 1.04)    29.3 to 33.5 (sigma 1.29)
+Gain range, tt (dB)                          at least 40      46.0 to 50.0 (sigma 1.24)    45.9 to 49.9 (sigma 1.17)
+Gain range, ss_hot (dB)                      at least 40      42.7 to 46.3 (sigma 1.09)
+Gain range, ff_hot (dB)                      at least 40      41.8 to 44.8 (sigma 0.95)    42.1 to 45.0 (sigma 0.87)
+Deviation from the dB-linear fit, tt (dB)    at most 1.5      0.47 to 0.68                 0.45 to 0.72
+Output offset at maximum gain, tt (mV)       +/-100           -6.7 to +3.8 (sigma 2.2)     -4.4 to +4.2 (sigma 2.1)
+Output offset at maximum gain, ss_hot (mV)   +/-100           -4.2 to +6.4 (sigma 2.3)
+Output offset at maximum gain, ff_hot (mV)   +/-100           -4.2 to +5.2 (sigma 2.0)     -2.3 to +5.8 (sigma 2.1)
+THD at maximum gain, tt                      at most 1%       0.41% to 0.72%, none over    0.39% to 0.94%, none over
+THD at maximum gain, ss_hot                  at most 1%       0.58% to 0.85%, none over
+THD at maximum gain, sf_cold                 at most 1%       0.15% to 0.60%, none over,
+                                                              partly by cancellation
 ============================================ ================ ============================ ============================
 
-The output offset servos hold the output offset within 6.3 mV in every sample. The maximum-gain sigma comes from the R2 floors, which move with the gate lines and with the first cell's output common mode, R2's source. On the second draw it rose from 1.43 dB to 1.60 dB at tt when the first cell's R2 was split into short devices, which sit lower in overdrive. THD at maximum gain in mismatch is met at tt on both draws and at ss_hot, where the rows of the specification place it. At sf_cold it misses in 6 of 20 samples: there the second cell's output common mode carries ripple at twice the signal frequency, because its sense tails sit at the edge of saturation, and the ripple grows with that common mode's offset from vcm, which spreads by about 13 mV in mismatch. It stands in signoff/pending with the spread of the common mode itself (doc/failures.rst). THD at VCTRL = 1.2 V has no mismatch row.
+The output offset servos hold the output offset within 6.7 mV in every sample. The maximum-gain sigma comes from the R2 floors, which move with the gate lines and with the first cell's output common mode, R2's source. On the second draw it is 1.56 dB at tt, against 1.43 dB before the first cell's R2 was split into short devices, which sit lower in overdrive. THD at maximum gain in mismatch is met at tt on both draws and at ss_hot, where the rows of the specification place it. One sample of the second draw at tt reaches 0.94% (sample 17, which was also the worst of that draw before the sense-tail line, at 0.74%). Why that die sits so high was not examined. At sf_cold it is met in 20 samples (it missed in 6 of them while the sense tails sat on vbp). But the sense tail on the high output still leaves saturation at the output's peaks when the second cell's common mode sits high, which it does in some samples because that common mode spreads by about 13 mV in mismatch. Its 2 kHz ripple then moves R2's overdrive and the second cell's own third harmonic turns expansive and cancels part of the first cell's. Both stand in signoff/pending (doc/failures.rst). THD at VCTRL = 1.2 V has no mismatch row.
 
 The project also holds the overdrive floors of the plan as rows of its own, measured by the split bench from the simulated gds of a copy of one device of each triode element, with the element's drawn geometry, at its gate line and source (extracted). The floors of R1 and of both R2 elements miss at every corner or most of them and stand in signoff/pending. THD, which the floors were meant to protect, is met at every corner and sample.
 
@@ -177,7 +177,7 @@ Device and end                                   Floor       tt      ss_cold  ss
 R1 at minimum gain (V)                           0.15        0.151   0.131    0.158   0.172   0.130
 R1p at minimum gain (V)                          0.10        0.127   0.112    0.135   0.141   0.113
 First cell's R2 at maximum gain (V)              0.10        0.076   0.061    0.087   0.094   0.068
-Second cell's R2 at maximum gain (V)             0.25        0.205   0.185    0.193   0.212   0.176
+Second cell's R2 at maximum gain (V)             0.25        0.205   0.186    0.193   0.215   0.184
 R1 at maximum gain (V), row r1_top               at least    0.569   0.522    0.507   0.575   0.514
                                                  0.45
 Supply less the highest NMOS line (mV)           120         305     141      175     480     163
@@ -198,13 +198,13 @@ THD at maximum gain against the differential output level, at tt and ss_hot. Thi
 
 .. image:: img/thd_levels.png
 
-At 400 mVpp the sweep gives 0.50% at tt and 0.69% at ss_hot, the same as the thd bench. THD reaches 1% near 540 mVpp at tt and 480 mVpp at ss_hot. The plot is from ``make plots`` on this state of the project.
+At 400 mVpp the sweep gives 0.49% at tt and 0.68% at ss_hot, the same as the thd bench within 0.01%. THD reaches 1% near 540 mVpp at tt and 480 mVpp at ss_hot. The plot is from ``make plots`` on this state of the project.
 
 THD at 400 mVpp out against gain, as an AGC loop would hold the output, at tt, at ff_hot, the worst corner at VCTRL = 1.2 V, and at sf_cold. ``make plots`` runs it as ``signoff sim crossings/frictiongain.crossings.toml thd_gain --corner tt,ff_hot,sf_cold`` (benches/thd_gain.sp, extracted), with VCTRL from 1.1 V to 1.5 V. Below about 5 dB of gain the input exceeds the 200 mVpp that the specification names at minimum gain:
 
 .. image:: img/thd_gain.png
 
-From VCTRL = 1.15 V (5 dB to 7 dB of gain) to maximum gain THD stays under 1% at all three corners, and at ff_hot it stays between 0.56% and 0.75% from 9 dB up. Under about 6 dB the input is larger than 200 mVpp and THD rises past 1% (1.3% to 1.6% at VCTRL = 1.1 V). At sf_cold the curve dips to 0.12% near 16 dB of gain and is steep on either side (0.87% at VCTRL = 1.15 V, 0.43% at 1.2 V), which points to third harmonics of opposite sign in the two cells there. Which devices give each was not separated.
+From VCTRL = 1.15 V (about 5 dB of gain) to maximum gain THD stays under 1% at all three corners. ff_hot is the worst, 0.57% to 0.78% from 9 dB up, and sf_cold the best, 0.09% to 0.40%. Under about 6 dB the input is larger than the 200 mVpp that the specification names and THD rises past 1% (1.3% to 2.5% at VCTRL = 1.1 V).
 
 The low-frequency response at maximum gain with both offset servos closed, at tt, ss_hot and ff_hot, the fastest corner (servo bench, extracted):
 
@@ -226,7 +226,7 @@ vga_cell_n
     NMOS pair (two W=64 L=4 per side, 2.2 uA a side) on split tails, R1 (W=1 L=10 halves with partners) between the sources, R2 (two halves of four W=0.84 L=3 in series, with a partner chain the same) between the outputs, folding PMOS sources 40 um long, PMOS cascodes and output sinks from vbn. Each current source is sized for mismatch and flicker noise: tails of four series pairs W=8 L=16 a side, folding sources of five series pairs W=8 L=20 a side fed from four copies of a tail unit into four copies of a folding source, so that the output branch stays one tail unit (0.54 uA) over the corners. The common-mode loop senses both outputs against vcm with two PMOS pairs and trims three eighths of the output sink current through a series-pair sink (W=1.5 L=8), beside a fixed series-pair sink (W=5 L=16) from vbn. The loop returns about 1.5 uS a side, which holds the output common mode within 11 mV of vcm at every corner.
 
 vga_cell_p
-    PMOS pair (W=40 L=1) on split 1 uA tails, R1p (W=1.25 L=3.5 halves) between the sources, NMOS folding sinks (three W=8 L=8 units a side), cascodes W=8 L=2 in weak inversion, PMOS cascoded output sources, and R2 as a chain of 24 devices W=0.84 L=3.3 with a partner chain W=3.36. The cascodes take their gate from a local replica, a vbp unit into a copy of the cascode standing on 290 kohm of poly, so the fold sits at 0.13 V to 0.16 V at every corner and the cascode keeps its saturation at the output's negative peak. Every folding sink is on the common-mode loop. Its loop diode is one sink unit held at the sinks' own drain voltage by a cascode copy, so the loop needs no correction current. The sense pairs (W=32 L=1) sit on split tails with 2.4 Mohm of poly between them, which keeps them linear over the swing and puts the crossover near 130 kHz. The input tails take their gate from a local line vbt: one tail unit runs into a copy of half an input device with its gate at vcm, so it stands at the tails' own source-drain voltage, and a cascoded NMOS mirror sets its current to that of two sense-tail units held at the sense tails' drain voltage. The tails then carry the current that the sinks expect at every corner, also at sf_cold, where they are in triode, and the loop needs no correction current.
+    PMOS pair (W=40 L=1) on split 1 uA tails, R1p (W=1.25 L=3.5 halves) between the sources, NMOS folding sinks (three W=8 L=8 units a side), cascodes W=8 L=2 in weak inversion, PMOS cascoded output sources, and R2 as a chain of 24 devices W=0.84 L=3.3 with a partner chain W=3.36. The cascodes take their gate from a local replica, a vbp unit into a copy of the cascode standing on 290 kohm of poly, so the fold sits at 0.13 V to 0.16 V at every corner and the cascode keeps its saturation at the output's negative peak. Every folding sink is on the common-mode loop. Its loop diode is one sink unit held at the sinks' own drain voltage by a cascode copy, so the loop needs no correction current. The sense pairs (W=32 L=1) sit on split 8/8 tails with 2.4 Mohm of poly between them, which keeps them linear over the swing and puts the crossover near 130 kHz. Two local lines set the tails. On vbt, one 16/8 tail unit runs into a copy of half an input device with its gate at vcm, so it stands at the input tails' own source-drain voltage, and a cascoded NMOS mirror sets its current to that of two 4/16 units on vbp held at the sense pairs' source level. On vbs, two 8/8 sense-tail units run into a copy of the sense devices with its gate at vcm, and a second copy of the same mirror sets their current to the same reference. Every tail then carries the current that the sinks expect at every corner, at a low saturation voltage (0.077 V for the sense tails at sf_cold), and the loop needs no correction current.
 
 Layout of the first cell
 ------------------------

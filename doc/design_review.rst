@@ -505,7 +505,7 @@ The first cell with each half of R2 split into four 0.84/3 devices in series, to
    * - L1
      - THD at maximum gain in mismatch at sf_cold: 1.23%, 0.33%, 0.66% and 1.12% in the first four of the CI's samples (0.57% on nominal devices). The chain rests there on cancellation: the second cell's own third harmonic is 0.77% and expansive, the first cell's 0.21% and compressive, and in samples 1 and 4 the second cell's own term is 1.32% and 1.22%. No row runs mismatch at sf_cold.
      - serious
-     - Open. Scratch runs found the mechanism (doc/failures.rst, THD in mismatch at sf_cold): the second cell's 2 kHz common-mode ripple, which grows as its output common mode leaves vcm, and that common mode spreads in mismatch. In the CI's 20 samples at sf_cold THD at maximum gain is 0.27% to 1.30%, 6 over 1% (thd bench, outside CI). Four scratch attempts are recorded there, none kept.
+     - Scratch runs found the mechanism (doc/failures.rst, THD in mismatch at sf_cold): the second cell's 2 kHz common-mode ripple, from sense tails at the edge of saturation, which grows as its output common mode leaves vcm, and that common mode spreads in mismatch. After four attempts the sense tails got a replica line of their own (review of the sense-tail replica, below): 0.15% to 0.60% in the same 20 samples. In the CI's 20 samples at sf_cold THD at maximum gain is 0.27% to 1.30%, 6 over 1% (thd bench, outside CI). Four scratch attempts are recorded there, none kept.
      - pending row thd_max_gain_mismatch_sf_cold
    * - L2
      - The split lowers the element's third harmonic through the kit model's short-channel terms, mostly when hot (0.32% against 0.55% at ss_hot for the element alone, 0.48% against 0.51% at ss_cold). By long-channel theory a series chain equals one device of the whole length.
@@ -539,3 +539,40 @@ The first cell with each half of R2 split into four 0.84/3 devices in series, to
      - none
 
 What held in the same runs: with 400 mVpp out and +/-50 mV at the first cell's output, the folding sources keep at least 86 mV above their saturation voltage (sf_cold), the PMOS cascodes 588 mV, the output sinks 171 mV and the input pair 645 mV, and the drain-end device of R2's main chain stays at least 30.5 mV below its saturation voltage (ss_cold), 65.5 mV at ss_hot. The partner's drain-end device passes its saturation voltage by up to 12 mV when cold, where it carries at most 0.1% of the element's current. All seven forced states at sf_cold and ss_cold reach the first cell's common mode within 20 mV in 20 us or less. At tt, ss_hot and ff_hot both cells' third harmonics are compressive and add. The extracted R2 is two chains of four devices to r2m on vg2a and two to r2mx on vg2ax, every bulk on vcm, and Magic's DRC of the cell gives 0 errors.
+
+Review of the sense-tail replica
+--------------------------------
+
+The second cell with its sense tails at 8/8 on the local line vbs, set by the replica MST, MSR2, MNSC2 and MNS2, and its input tails and MTR at 16/8, was read against the specification and the plan by a reviewer who had no part in it and worked through at the worst corners with scratch decks built from the sign-off's decks (first cell extracted): the cmloop bench at the five corners and three controls, a loop probe of the vbs loop at the five corners, eight forced start-up states each at sf_cold, ss_cold and ff_hot, saturation margins over the cycle with 400 mVpp and +/-50 mV of output offset at sf_cold, ss_cold, ss_hot and ff_hot, each cell's own harmonics at the five corners, 20-seed operating points of the second cell's common mode at tt, ss_cold and sf_cold on this design and the one before it with a 1 mV budget at tt, and the power and noise benches at tt. The startup, ac, gain, thd, function, split, servo and model benches and the 20-sample THD runs were left to the project's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - The second cell's common-mode spread grew: sigma 11.3 mV at tt, 14.4 mV at ss_cold and 13.3 mV at sf_cold against 8.5 mV, 11.5 mV and 12.7 mV, with one sample at -25.2 mV at ss_cold. One small replica pair, MST, now sets all four sense tails (3.8 mV each in the budget), and MNS2 adds 2.7 mV.
+     - moderate
+     - Not fixed in this design. Sense tails and MST at 16/16 gave 8.4 mV, 10.7 mV and 10.0 mV in a scratch copy, 20.6 mV at worst, and is the next step (doc/failures.rst, second cell's common mode in mismatch).
+     - pending row cm_error_mismatch
+   * - W2
+     - At sf_cold the sense tail on the high output keeps 2 mV to 5 mV of margin at the output's peak on nominal devices and leaves saturation with a high common mode or with 50 mV of output offset. In a sample with the common mode 25.6 mV high the second cell's own third harmonic is +0.35% against -0.32% of the first cell's, so THD (0.40%) rests partly on cancellation again.
+     - moderate
+     - Kept open. THD in the CI's 20 samples at sf_cold is 0.15% to 0.60%. Headroom by design needs the sense pairs' sources lower at sf_cold without losing them when hot.
+     - pending row thd_max_gain_mismatch_sf_cold
+   * - W3
+     - Supply power is 59.40 uW at tt against 60 uW.
+     - minor
+     - Kept. One MST unit at half the current would save about 0.45 uW, but MNS2 would then mirror MNR at half its width.
+     - row power
+   * - W4
+     - The vbs note in the schematic said the sense tails stay saturated at sf_cold, and gave the saturation voltages too round. The vbt note still described MPR as copies of the sense tails. The documents still carried the figures before the change.
+     - minor
+     - The notes and the documents are updated.
+     - none
+
+What held in the same runs: the second cell's loop keeps 65.1 deg (ff_hot, VCTRL = 1.5 V) to 72.1 deg with the crossover at 113 kHz to 142 kHz, and the first cell's 54.5 deg to 62.4 deg. The vbs loop keeps 80.6 deg to 82.8 deg with 18.5 dB to 20.5 dB of gain margin. Every forced start-up state reaches the right vbs and vbt and a common-mode error within 3.7 mV, within 13 us. With +50 mV of output offset MST, MSR2, MNSC2, MNS2 and the input tails stay saturated over the cycle, the least margin being 13 mV (input tails at sf_cold, VCTRL = 1.2 V, and MNS2 at ff_hot). On nominal devices both cells' third harmonics are compressive at every corner and both controls. Noise at tt is 20.5 uVrms.

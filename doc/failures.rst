@@ -72,7 +72,7 @@ THD at maximum gain above 1% when hot
     4. The first cell's pair gm doubled with R1 and R2 halved, so that the first cell keeps its share of the gain: 1.01%, 1.71%, 1.66%, 1.37%, judged at a level that reached only 384 mVpp at ss_cold.
     5. The second cell's R2 partner, whose line sits 0.3 V below the main line, still conducts in weak inversion at maximum gain, and an ideal resistor in its place cut THD at tt from 0.89% to 0.23%. Its offset is now 0.4 V, which turns it off at maximum gain: 0.50%, 0.72%, 2.07%, 0.59%, with the first cell extracted and the range at ff_hot at 42.5 dB. The same step on the first cell's partner changed nothing and cost 1 dB of range, so it was not kept.
 
-    6. The second cell's output stage was rebuilt against each mechanism in turn (the entries below): 0.65%, 0.70%, 0.83%, 0.83% and 0.51% at tt, ss_cold, ss_hot, ff_hot and sf_cold (thd bench, first cell extracted). The 0.50% at tt before this rested on the second cell's expansive common-mode error cancelling its compressive R2 and cascode. After the rebuild both cells are compressive and add at tt, ss_hot and ff_hot: the first cell gives 0.41% to 0.55% of third harmonic there, and the second cell 0.1% to 0.4% more. At sf_cold they do not add. There the second cell's own third harmonic is expansive (0.77% at maximum gain) and the first cell's compressive third harmonic cancels part of it (THD in mismatch at sf_cold, below).
+    6. The second cell's output stage was rebuilt against each mechanism in turn (the entries below): 0.65%, 0.70%, 0.83%, 0.83% and 0.51% at tt, ss_cold, ss_hot, ff_hot and sf_cold (thd bench, first cell extracted). The 0.50% at tt before this rested on the second cell's expansive common-mode error cancelling its compressive R2 and cascode. After the rebuild both cells are compressive and add at tt, ss_hot and ff_hot: the first cell gives 0.41% to 0.55% of third harmonic there, and the second cell 0.1% to 0.4% more. At sf_cold they do not add. There the second cell's own third harmonic is expansive (0.77% at maximum gain) and the first cell's compressive third harmonic cancels part of it (THD in mismatch at sf_cold, below). With the second cell's sense tails on their own line (the same entry) both cells are compressive at every corner on nominal devices.
 
     7. The first cell's R2 was split as the second cell's had been: each half is four 0.84/3 devices in series in place of one 0.84/12, the same drawn length, in the schematic and in the layout. The L=3 devices have a higher threshold in the kit's models, so at the same gate line the element sits about 9 mV lower in overdrive at maximum gain and the first cell's gain is higher (overdrive floors read from stale device copies, below). With the second cell's tails on their replica line as well (second cell's common mode at sf_cold, below), THD at maximum gain is 0.50%, 0.28%, 0.69%, 0.67% and 0.57% at tt, ss_cold, ss_hot, ff_hot and sf_cold (sign-off run, first cell extracted), against 0.89% at ss_hot and 0.91% at ff_hot with the single devices. The gain rests on the kit model's short-channel terms. In a DC sweep of the element alone at equal conductance and 80 mVpp, four 0.84/3 gave 0.32% of third harmonic at ss_hot against 0.55% for one 0.84/12, and 0.48% against 0.51% at ss_cold, with no step at the length-bin edges. By long-channel theory a chain of devices in series is the same as one device of the whole length, so silicon may show less of this gain. Without it THD at maximum gain at ss_hot would be about 0.88% on nominal devices. The shorter devices add channel capacitance at the first cell's output: its own bandwidth at maximum gain fell from 457 kHz to 384 kHz at tt (354 kHz at ss_cold, 400 kHz at ff_hot, cell1 bench), and the chain's at ss_hot is 45.4 kHz, 13% over its limit.
 
@@ -166,7 +166,7 @@ Range at ff_hot
     The first cell's output common mode had also sat 16.0 mV above vcm at ff_hot and 34.4 mV below it at sf_cold. That error lowers R2's floor when hot and raises it when cold, so it had been hiding part of the floors' rise. With the stronger common-mode loop below it is 10.8 mV at ff_hot and -9.0 mV at sf_cold, and the range at ff_hot is 42.5 dB on nominal devices. On the CI's draw the range at ff_hot is 40.8 dB to 43.8 dB in 20 samples, and 41.0 dB to 43.7 dB on a second draw (seed 2) (gain bench, first cell extracted), against 39.2 dB to 42.8 dB and 40.3 dB to 43.0 dB before. range_mismatch_ff_hot is met.
 
 Maximum-gain spread from the first cell's common-mode loop
-    With the gate lines resized the chain's maximum gain still had a sigma of 2.05 dB at tt on the CI's draw and 2.01 dB on a second draw, against a target of 1.5 dB. A budget with a 1 mV source in series with each gate (first cell extracted, tt, VCTRL = 1.5 V) gave 1.59 dB of the chain's sigma to the first cell and 1.11 dB to the splitter. Four devices gave almost all of the first cell's part, the one stacked pair of MBF (from vbn) and the one of MBD (the diode that makes vbpf), at 1.5 dB to 2.6 dB per mV each. Their error moves all ten folding sources against the tails, so the output branch gains or loses about 23 nA per mV a side. The common-mode loop returned only about 1 uS a side (10 nA put into each output moved its common mode by 9.9 mV), so the output common mode moved by 23 mV per mV, and with it the source of R2 and R2's overdrive at its floor. The same weak loop gave the common-mode errors of -34.4 mV at sf_cold and +16.0 mV at ff_hot. The fold bias is now four parallel stacks of each (1.7 uA more, 56.7 uW at tt), which halves that error, and the controlled sinks MS carry three eighths of the output branch instead of a quarter (W=1.5, the fixed sinks MK W=5), which raises the loop's return about 1.5 times, since a diode-loaded sense returns about I(MS)/(n UT). On the CI's draw the chain's maximum-gain sigma is now 1.26 dB at tt (1.15 dB at ss_hot, 1.05 dB at ff_hot) and 1.43 dB on a second draw at tt (seed 2), and the first cell's common-mode error is within 10.8 mV at every corner (gain and startup benches, first cell extracted). After the first cell's R2 was split into short devices, which sit about 9 mV lower in overdrive, the sigma is 1.31 dB on the CI's draw and 1.60 dB on the second draw, over the target of 1.5 dB there. The maximum-gain rows in mismatch are met (29.4 dB worst, ff_hot, second draw), and no further step was taken.
+    With the gate lines resized the chain's maximum gain still had a sigma of 2.05 dB at tt on the CI's draw and 2.01 dB on a second draw, against a target of 1.5 dB. A budget with a 1 mV source in series with each gate (first cell extracted, tt, VCTRL = 1.5 V) gave 1.59 dB of the chain's sigma to the first cell and 1.11 dB to the splitter. Four devices gave almost all of the first cell's part, the one stacked pair of MBF (from vbn) and the one of MBD (the diode that makes vbpf), at 1.5 dB to 2.6 dB per mV each. Their error moves all ten folding sources against the tails, so the output branch gains or loses about 23 nA per mV a side. The common-mode loop returned only about 1 uS a side (10 nA put into each output moved its common mode by 9.9 mV), so the output common mode moved by 23 mV per mV, and with it the source of R2 and R2's overdrive at its floor. The same weak loop gave the common-mode errors of -34.4 mV at sf_cold and +16.0 mV at ff_hot. The fold bias is now four parallel stacks of each (1.7 uA more, 56.7 uW at tt), which halves that error, and the controlled sinks MS carry three eighths of the output branch instead of a quarter (W=1.5, the fixed sinks MK W=5), which raises the loop's return about 1.5 times, since a diode-loaded sense returns about I(MS)/(n UT). On the CI's draw the chain's maximum-gain sigma is now 1.26 dB at tt (1.15 dB at ss_hot, 1.05 dB at ff_hot) and 1.43 dB on a second draw at tt (seed 2), and the first cell's common-mode error is within 10.8 mV at every corner (gain and startup benches, first cell extracted). After the first cell's R2 was split into short devices, which sit about 9 mV lower in overdrive, the sigma is 1.26 dB on the CI's draw and 1.56 dB on the second draw, over the target of 1.5 dB there (with the second cell's sense-tail line as well). The maximum-gain rows in mismatch are met (29.3 dB worst, ff_hot, second draw), and no further step was taken.
 
 First cell's common-mode loop at 30 deg with three quarters in its controlled sinks
     A first cut gave the controlled sinks three quarters of the output branch (W=3, fixed sinks W=2), which cut the maximum-gain sigma to 0.94 dB at tt, but the phase margin of the first cell's common-mode loop fell from 76 deg to 29 deg at ss_cold, with the crossover at 1.6 MHz. The larger gates of MS load cm_out, whose pole sits near 2 MHz. Shorter sinks (L=4) kept the margin, but against the L=8 diodes their ratio moved, and with the diodes at L=4 as well the stacked sinks still differed from the single diodes, so the output common mode sat 21 mV to 36 mV above vcm (scratch runs). Three eighths (W=1.5) keep 60.8 deg to 67.3 deg over the corners (cmloop bench).
@@ -179,27 +179,33 @@ Second cell's common mode at sf_cold
     Steps that were tried on the way and not kept: one MPR unit of 4/8 with a cascode at vbpc gave -9 mV at tt, because the L=16 sense tails carry 1.45% more at 0.54 V than at 0.216 V; an NMOS mirror without cascodes lost 2% at ss_cold, with MNS at 0.33 V against MNR at 0.66 V; L=32 devices are outside the kit's model bins; and MTR at 8/16 or MPR at 5/20 shifted the common mode by 30 mV to 60 mV, so every replica device keeps the exact geometry of the device it copies.
 
 Second cell's common mode in mismatch (open)
-    cm_error is judged on nominal devices, but on dies the second cell's common mode spreads. In 20-seed operating points of the startup deck (scratch runs of the design review of the tail replica, below), its error had a sigma of 12.4 mV at tt (-27.5 mV to +27.7 mV), 13.9 mV at ss_cold (-29.1 mV to +28.6 mV) and 13.4 mV at sf_cold (-17.6 mV to +29.6 mV), so a few samples pass 25 mV at each of these corners. With the tails on vbp it had been 9.6 mV at tt (-22.1 mV to +13.3 mV), but -39.8 mV to -1.9 mV at ss_cold and -47.8 mV to -14.2 mV at sf_cold, where the systematic error of the tails in triode came on top. A second scratch draw gave a sigma of 9.0 mV at tt, 10.9 mV at ss_cold and 11.9 mV at sf_cold, with 2 of 20 over 25 mV at sf_cold (mean +6.6 mV). A 1 mV source in series with each gate of the second cell, times the kit's threshold sigma, gives 9.5 mV at tt and 10.8 mV at sf_cold (scratch operating points from the startup bench's deck): the loop diode MCD 5.6 mV and 6.9 mV (13 mV to 16 mV of common mode per mV of its threshold, since six sinks copy it), MTR, the single replica unit that sets all four tails, 4.7 mV and 4.2 mV, each sense tail on the vcm side 2.3 mV to 2.6 mV, and the replica mirror MNS and MNR about 2 mV each. The common-mode loop returns little current per millivolt because its sense pairs are degenerated by 2.4 Mohm, which they need to stay linear over the swing (common-mode error of the second cell at twice the signal frequency, above). MTR as two units would halve the variance of its term for about 0.9 uW more (about 59.4 uW at tt), and a 2 by 2 series-parallel MTR moved the common mode by +8.9 mV to +18.8 mV, so neither was taken. Larger loop devices or a stronger sense at the same linear range were not tried. The spread stands in signoff/pending as cm_error_mismatch.
+    cm_error is judged on nominal devices, but on dies the second cell's common mode spreads. The figures in this paragraph are from the design before the sense tails had their own line (THD in mismatch at sf_cold, below). In 20-seed operating points of the startup deck (scratch runs of the design review of the tail replica, below), its error had a sigma of 12.4 mV at tt (-27.5 mV to +27.7 mV), 13.9 mV at ss_cold (-29.1 mV to +28.6 mV) and 13.4 mV at sf_cold (-17.6 mV to +29.6 mV), so a few samples pass 25 mV at each of these corners. With the tails on vbp it had been 9.6 mV at tt (-22.1 mV to +13.3 mV), but -39.8 mV to -1.9 mV at ss_cold and -47.8 mV to -14.2 mV at sf_cold, where the systematic error of the tails in triode came on top. A second scratch draw gave a sigma of 9.0 mV at tt, 10.9 mV at ss_cold and 11.9 mV at sf_cold, with 2 of 20 over 25 mV at sf_cold (mean +6.6 mV). A 1 mV source in series with each gate of the second cell, times the kit's threshold sigma, gives 9.5 mV at tt and 10.8 mV at sf_cold (scratch operating points from the startup bench's deck): the loop diode MCD 5.6 mV and 6.9 mV (13 mV to 16 mV of common mode per mV of its threshold, since six sinks copy it), MTR, the single replica unit that sets all four tails, 4.7 mV and 4.2 mV, each sense tail on the vcm side 2.3 mV to 2.6 mV, and the replica mirror MNS and MNR about 2 mV each. The common-mode loop returns little current per millivolt because its sense pairs are degenerated by 2.4 Mohm, which they need to stay linear over the swing (common-mode error of the second cell at twice the signal frequency, above). MTR as two units would halve the variance of its term for about 0.9 uW more (about 59.4 uW at tt), and a 2 by 2 series-parallel MTR moved the common mode by +8.9 mV to +18.8 mV, so neither was taken. Larger loop devices or a stronger sense at the same linear range were not tried. The spread stands in signoff/pending as cm_error_mismatch.
+
+    With the sense-tail line vbs (design review of the sense-tail replica), 20-seed operating points on the same seeds give a sigma of 11.3 mV at tt (-22.8 mV to +14.6 mV), 14.4 mV at ss_cold (-25.2 mV to +21.6 mV) and 13.3 mV at sf_cold (mean +3.7 mV, -17.5 mV to +24.0 mV), against 8.5 mV, 11.5 mV and 12.7 mV (mean +10.7 mV, up to +29.5 mV) for the design just before it. The mean at sf_cold improved and the spread grew. The budget adds the two MST devices (3.8 mV each) and MNS2 (2.7 mV), because one small replica pair now sets all four sense tails, while MTR at 16/8 fell from 4.8 mV to 3.6 mV. MCD is still the largest term (5.5 mV). In a scratch copy with the sense tails and MST at 16/16, the same density, the spread fell to 8.4 mV, 10.7 mV and 10.0 mV (20.6 mV at worst), and the second cell's loop kept 69.3 deg at tt and 63.4 deg at sf_cold. It was not run through the benches and is not in the design.
 
 Overdrive floors read from stale device copies
     The split bench reads each floor from a copy of one device of its element at the element's own gate line and source. Its copies had not followed the cells: the second cell's R2 was copied as 0.42/17 since that R2 became a chain of 0.84/3.3 devices, R1p as 1/3.5 since it became 1.25/3.5, and the first cell's R2 as 0.84/12 after it became four 0.84/3 in series a half. The kit's threshold changes between length bins, so the short devices sit lower in overdrive at the same line. With copies of the drawn devices the floors at tt read 0.076 V for the first cell's R2 (0.085 V with the old copy), 0.205 V for the second cell's R2 (0.234 V) and 0.127 V for R1p (0.138 V), and over the five corners 0.061 V to 0.094 V, 0.176 V to 0.212 V and 0.112 V to 0.141 V (split bench). The first cell's R2 split raised the chain's maximum gain by 1.7 dB at tt (35.3 dB against 33.6 dB) and its range by 1.4 dB (48.0 dB against 46.7 dB) through this lower overdrive, and THD at maximum gain fell all the same (THD at maximum gain above 1% when hot, attempt 7, above). r2a_floor and r2b_floor now miss at every corner and stay in signoff/pending with these figures. r1p_floor is met (0.112 V at ss_cold against 0.10).
 
 THD in mismatch at sf_cold (open)
-    THD at maximum gain is 0.57% at sf_cold on nominal devices, but in the CI's 20 samples at sf_cold it is 0.27% to 1.30%, 6 of them over 1% (``signoff sim signoff/frictiongain.toml thd --corner sf_cold --samples 20``, first cell extracted, outside CI). A harmonic split of each cell (phasors at the first cell's output and at the chain output, scratch copies of the thd bench) shows why. At sf_cold the second cell's own third harmonic is 0.77% and expansive, and the first cell's 0.21% of compressive third harmonic cancels part of it. In the samples that miss, the second cell's own term is 1.2% to 1.3%. Scratch copies then moved one thing at a time at sf_cold, maximum gain:
+    THD at maximum gain was 0.57% at sf_cold on nominal devices, but in the CI's 20 samples at sf_cold it is 0.27% to 1.30%, 6 of them over 1% (``signoff sim signoff/frictiongain.toml thd --corner sf_cold --samples 20``, first cell extracted, outside CI). A harmonic split of each cell (phasors at the first cell's output and at the chain output, scratch copies of the thd bench) shows why. At sf_cold the second cell's own third harmonic is 0.77% and expansive, and the first cell's 0.21% of compressive third harmonic cancels part of it. In the samples that miss, the second cell's own term is 1.2% to 1.3%. Scratch copies then moved one thing at a time at sf_cold, maximum gain:
 
     - 50 mV more supply on the second cell's input tails and their replica: 0.76%, so the tails are not the cause.
     - R2's gate lines 13 mV lower or higher: 0.79% and 0.73%, so R2's static overdrive is not the cause.
     - The common-mode sense reference 13 mV lower or higher, which moved the output common mode from 0.413 V to 0.393 V and 0.435 V: 0.30% and 1.48%, with the output common mode carrying 1.8 mV and 5.1 mV at 2 kHz against 3.2 mV.
     - 50 mV more headroom on the four sense tails at the same gate-source voltage: the 2 kHz ripple fell to 0.07 mV and the second cell's term became 0.29% compressive.
 
-    So the cause is common-mode ripple at twice the signal frequency. It moves R2's overdrive, which is referred to the output common mode, about 0.37% of expansive third harmonic per mV of ripple. At sf_cold the sense tails sit at the edge of saturation (their pairs' sources are about 1.1 V above the outputs), and the tail on the high output leaves it at the peaks, the more so as the output common mode sits higher. In mismatch the second cell's output common mode spreads by about 13 mV (second cell's common mode in mismatch, above), and the samples with a high common mode miss. Giving the sense tails headroom alone is not a fix: at VCTRL = 1.2 V the same scratch copy raised THD at sf_cold from 0.43% to 1.12%, with 3.4 mV of ripple against 0.3 mV. At that control a second source of 2 kHz ripple is larger, and on nominal devices the two cancel. It was not separated. The second cell's input swings about twice as far there as at maximum gain, so the even-order common-mode current of its input pair is the likely one. THD at VCTRL = 1.2 V at sf_cold therefore also rests on a cancellation. Both need the second cell's common-mode loop to return more current at 2 kHz, which its phase margin limits today (second cell's common-mode loop at 18 deg of phase margin, above), or R2's gate lines referred to the output common mode. Four attempts in scratch copies of the thd bench, none kept:
+    So the cause is common-mode ripple at twice the signal frequency. It moves R2's overdrive, which is referred to the output common mode, about 0.37% of expansive third harmonic per mV of ripple. At sf_cold the sense tails sit at the edge of saturation (their pairs' sources are about 1.1 V above the outputs), and the tail on the high output leaves it at the peaks, the more so as the output common mode sits higher. In mismatch the second cell's output common mode spreads by about 13 mV (second cell's common mode in mismatch, above), and the samples with a high common mode miss. Giving the sense tails headroom alone is not a fix: at VCTRL = 1.2 V the same scratch copy raised THD at sf_cold from 0.43% to 1.12%, with 3.4 mV of ripple against 0.3 mV. At that control a second source of 2 kHz ripple is larger, and on nominal devices the two cancel. It was not separated. The second cell's input swings about twice as far there as at maximum gain, so the even-order common-mode current of its input pair is the likely one. THD at VCTRL = 1.2 V at sf_cold therefore also rests on a cancellation. Both need the second cell's common-mode loop to return more current at 2 kHz, which its phase margin limits today (second cell's common-mode loop at 18 deg of phase margin, above), or R2's gate lines referred to the output common mode. Four attempts in scratch copies of the thd bench, none kept, before the fix below:
 
     1. Input tails and their replica unit four times wider (W=16, L=8), for a lower saturation voltage: no change at maximum gain at sf_cold (0.75% of the second cell's own expansive term).
     2. Low-threshold sense pairs and MSR (pfet_01v8_lvt, same sizes): at sf_cold the ripple at maximum gain fell to 0.8 mV, but at VCTRL = 1.2 V the input tails' ripple was left alone (3.9 mV, 1.24% THD). With the input tails at W=32 as well, both cells became compressive at sf_cold, 0.70% at maximum gain and 0.46% at VCTRL = 1.2 V. But at tt, ss_hot and ff_hot the low-threshold pairs' sources sit too close to their drains, and the loop lost the output common mode (0.37 V, 0.30 V and 0.26 V, with 15 mV to 160 mV of 2 kHz ripple).
     3. A low-threshold input pair, with MRP and the splitter's replica of the pair: the sources fall by about 0.3 V, and R1p's gate line would have to sit below ground, so the gain collapsed at tt and sf_cold.
     4. Input tails and MTR at W=16 L=8, and the four sense tails at W=8 L=8 on vbt, at the same low density: the 2 kHz ripple at maximum gain fell to 0.03 mV to 0.6 mV at the five corners, but each sense tail at its own drain voltage (0.54 V at tt) carried 5.6% more than half of MTR at 0.47 V, and the output common mode sat 35 mV to 50 mV low at every corner. THD at VCTRL = 1.2 V then rose to 1.05% at ss_hot and 1.10% at ff_hot.
 
-    With ideal sources that give both the sense tails and the input tails 50 mV more headroom at sf_cold, THD is 0.48% at maximum gain and 0.48% at VCTRL = 1.2 V with both cells compressive, which is the target for the next design step: headroom for both tails at sf_cold without losing it at the hot corners. Attempt 4 shows that low-density sense tails need a replica of their own, held at their own drain voltage, because the loop's common mode moves by about 8 mV per percent of sense-tail current. The spread stands in signoff/pending as thd_max_gain_mismatch_sf_cold. No row of the specification runs mismatch at sf_cold.
+    With ideal sources that give both the sense tails and the input tails 50 mV more headroom at sf_cold, THD is 0.48% at maximum gain and 0.48% at VCTRL = 1.2 V with both cells compressive, which is the target for the next design step: headroom for both tails at sf_cold without losing it at the hot corners. Attempt 4 shows that low-density sense tails need a replica of their own, held at their own drain voltage, because the loop's common mode moves by about 8 mV per percent of sense-tail current.
+
+    The fix does that. The four sense tails are 8/8 on a local line vbs, where each carries 0.25 uA at about half the saturation voltage of a 4/16 unit (0.077 V against 0.140 V at sf_cold). vbs is set by MST, two 8/8 on MSR2, a copy of MSR with its gate at vcm, so that MST's drain sits where the sense tails' drains sit, and MNS2, under a cascode at vcas, sinks the current of MPR into vbs. The input tails and MTR are 16/8. THD at maximum gain at sf_cold is now 0.30% and at VCTRL = 1.2 V 0.30% (sign-off run), and in the CI's 20 samples at sf_cold 0.15% to 0.60% (``signoff sim signoff/frictiongain.toml thd --corner sf_cold --samples 20``). Over the five corners THD at maximum gain is 0.50%, 0.57%, 0.68%, 0.67% and 0.30% (tt, ss_cold, ss_hot, ff_hot, sf_cold) and at VCTRL = 1.2 V 0.43%, 0.23%, 0.64%, 0.78% and 0.30%. In a harmonic split of each cell (design review of the sense-tail replica) both cells are compressive at every corner and both controls on nominal devices. The new branch costs about 0.9 uW (59.4 uW at tt).
+
+    The fix is not complete. On nominal devices at sf_cold the sense tail on the high output keeps only 2 mV to 5 mV above its saturation voltage at the output's peak, and it leaves saturation when the output common mode sits 25 mV high (a scratch sample) or with 50 mV of output offset. The second cell's own third harmonic is then expansive again (+0.35% against -0.32% of the first cell's in that sample) and the chain's THD rests partly on cancellation, though it stays at 0.40% to 0.52% in those cases. The row thd_max_gain_mismatch_sf_cold stays in signoff/pending until the sense pairs have headroom by design at sf_cold. No row of the specification runs mismatch at sf_cold.
 
 THD at VCTRL = 1.2 V at ff, 1.62 V, 105 C (open)
-    The crossings run gives 1.05% of THD at 400 mVpp and VCTRL = 1.2 V at ff, 1.62 V and 105 C, and 0.97% at sf, 1.62 V and 105 C. At the ff_hot corner (1.98 V) it is 0.75%. A harmonic split there (scratch copy of the thd bench) puts 0.71% of compressive third harmonic in the second cell and 0.04% in the first. Which devices of the second cell give it when hot at that control was not separated. It stands in signoff/pending as crossing_thd.
+    The crossings run gives 1.04% of THD at 400 mVpp and VCTRL = 1.2 V at ff, 1.62 V and 105 C, and 0.95% at sf, 1.62 V and 105 C. At the ff_hot corner (1.98 V) it is 0.78%. A harmonic split there (scratch copy of the thd bench) puts 0.71% of compressive third harmonic in the second cell and 0.04% in the first. Which devices of the second cell give it when hot at that control was not separated. It stands in signoff/pending as crossing_thd.

@@ -20,43 +20,43 @@ Linearity at every corner and crossing
      - Linearity (dB)
      - Result
    * - tt
-     - 0.645
+     - 0.650
      - met
    * - ss_cold
-     - 1.215
+     - 1.056
      - met
    * - ss_hot
-     - 0.815
+     - 0.831
      - met
    * - ff_hot
-     - 0.754
+     - 0.760
      - met
    * - ss_hv_cold
-     - 0.744
+     - 0.757
      - met
    * - ff_lv_cold
-     - 0.918
+     - 0.850
      - met
    * - ff_lv_hot
-     - 0.790
+     - 0.805
      - met
    * - sf_cold
-     - 1.058
+     - 0.829
      - met
    * - sf_hot
-     - 0.701
+     - 0.717
      - met
    * - fs_cold
-     - 1.141
+     - 1.121
      - met
    * - fs_hot
-     - 0.880
+     - 0.894
      - met
    * - ss_rclow_cold
-     - 1.312
+     - 1.167
      - met
    * - ff_rchigh_hot
-     - 0.638
+     - 0.649
      - met
 
 Linearity in mismatch at tt
@@ -66,5 +66,5 @@ In mismatch, the gate lines and bias nodes come from the sample's own chain, but
 copies of the triode devices and of the source units take draws of their own, so
 each sample's laws are statistically like the chain's devices, not the same devices.
 
-200 fixed-seed samples: mean 0.654 dB, sigma 0.067 dB, from 0.460 dB to 0.887 dB (sample 120).
+200 fixed-seed samples: mean 0.660 dB, sigma 0.069 dB, from 0.480 dB to 0.886 dB (sample 120).
 Every sample meets the limit.

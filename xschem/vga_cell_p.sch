@@ -856,8 +856,8 @@ T {tail bias, a local line vbt for MTA and MTB
 MTR, one tail unit, stands on MRP, half of an input device at half
 its current with its gate at vcm, so MTR's drain sits where the
 tails' drains sit; MNS sinks the current of MPR, two 4/16 units
-whose drains MSR holds where the sense tails' drains sit, so the
-tails carry twice what the sense tails carry at any headroom
+on vbp whose drains MSR holds at the sense pairs' source level,
+so each tail unit carries twice what a sense tail carries
 MNR, MNS 10/20 under 8/2 cascodes at vcas, so both see the fold's
 drain voltage; unequal drains cost 2% at ss_cold
 on vbp the tails fell 6% short at sf_cold, where they keep 0.12 V,
@@ -1142,7 +1142,8 @@ MST, two sense-tail units 8/8, stands on MSR2, a copy of MSR with its
 gate at vcm, so MST's drain sits where the sense tails' drains sit;
 MNS2 sinks the current of MPR, so each sense tail carries what one
 4/16 unit on vbp carries at the sense tails' headroom
-8/8 at 0.25 uA keeps about 0.09 V of saturation voltage against 0.16 V
-for 4/16, so the sense tails stay saturated at the output's peaks
-at sf_cold; on vbp the tail on the high output left saturation there
-and put 2 kHz ripple on the output common mode} -2480 -250 0 0 0.25 0.25 {}
+8/8 at 0.25 uA needs 0.077 V of saturation voltage against 0.140 V
+for 4/16 at sf_cold; on vbp the tail on the high output left saturation
+there and put 2 kHz ripple on the output common mode; now it keeps
+only 2 mV to 5 mV at the peaks at sf_cold, and leaves it again with
+a high output common mode} -2480 -250 0 0 0.25 0.25 {}
