@@ -1,4 +1,4 @@
-* frictiongain supply power, idle
+* frictiongain supply power, idle, over the control range
 .include ../spice/frictiongain.spice
 
 vdd vdd 0 {vdd}
@@ -14,8 +14,26 @@ cload_n outn 0 2p
 
 .control
 set num_threads=1
-tran 1u 1.2m 0 2u
-let supply_power = -v(vdd)*i(vdd)*1e6
-meas tran supply_uw avg supply_power from=0.2m to=1.2m
+
+* idle power at both ends and the middle of the control range; the figure is the largest
+foreach control 0.9 1.2 1.5
+  alter vctrl dc = $control
+  set end = mid
+  if $control < 1.0
+    set end = lo
+  end
+  if $control > 1.3
+    set end = hi
+  end
+  tran 1u 1.2m 0 2u
+  let supply_power = -v(vdd)*i(vdd)*1e6
+  meas tran idle_uw avg supply_power from=0.2m to=1.2m
+  echo supply_{$end}_uw = $&idle_uw
+  set power_{$end} = $&idle_uw
+end
+
+compose powers values $power_lo $power_mid $power_hi
+let worst = vecmax(powers)
+echo supply_uw = $&worst
 .endc
 .end
