@@ -576,3 +576,21 @@ The second cell with its sense tails at 8/8 on the local line vbs, set by the re
      - none
 
 What held in the same runs: the second cell's loop keeps 65.1 deg (ff_hot, VCTRL = 1.5 V) to 72.1 deg with the crossover at 113 kHz to 142 kHz, and the first cell's 54.5 deg to 62.4 deg. The vbs loop keeps 80.6 deg to 82.8 deg with 18.5 dB to 20.5 dB of gain margin. Every forced start-up state reaches the right vbs and vbt and a common-mode error within 3.7 mV, within 13 us. With +50 mV of output offset MST, MSR2, MNSC2, MNS2 and the input tails stay saturated over the cycle, the least margin being 13 mV (input tails at sf_cold, VCTRL = 1.2 V, and MNS2 at ff_hot). On nominal devices both cells' third harmonics are compressive at every corner and both controls. Noise at tt is 20.5 uVrms.
+
+Supply power over the control range
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - Power was judged at VCTRL = 1.2 V alone. At 1.5 V the chain drew 60.03 uW at tt, because MW1P's copy has no falling twin.
+     - minor
+     - MW1P carries half the steered current: 59.34 uW at most.
+     - row power, at three controls

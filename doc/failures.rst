@@ -7,7 +7,7 @@ bias_gen did not start at ss_cold
     The first cut cascoded the IBIAS input mirror with vbpc, which comes from vbn, which came from that mirror. At ss_cold the block rested at zero current (vbn 0.03 V). The input mirror now has no cascode, so every line follows from IBIAS alone. The cost is about 1% of mirror error.
 
 vg1p compressed near the bottom of its range
-    The vg1p line was pulled down by an N unit, which leaves saturation near 0.13 V. The line ran 0.256 V, 0.145 V, 0.105 V over the control range instead of evenly. A copy of the steered current now feeds a wide master (W=20 L=8) whose twin sinks the line in weak inversion and stays saturated at 0.1 V.
+    The vg1p line was pulled down by an N unit, which leaves saturation near 0.13 V. The line ran 0.256 V, 0.145 V, 0.105 V over the control range instead of evenly. A copy of half the steered current now feeds a wide master (W=20 L=8), and two copies of it sink the line in weak inversion and stay saturated at 0.1 V (supply power at maximum gain, below).
 
 First cell's common-mode loop at 0.3 deg of phase margin
     The loop drove the whole long output sinks, so the loop-output node carried their large gates and its pole sat under the crossover set by the small output capacitance. Degenerating the sense pairs lowered the crossover, but the systematic sink current error then pulled the output common mode 100 mV low. The sink is now split into a fixed long device and a small controlled device fed from three loop diodes, which gives 69 deg to 79 deg over the corners.
@@ -209,3 +209,12 @@ THD in mismatch at sf_cold (open)
 
 THD at VCTRL = 1.2 V at ff, 1.62 V, 105 C (open)
     The crossings run gives 1.04% of THD at 400 mVpp and VCTRL = 1.2 V at ff, 1.62 V and 105 C, and 0.95% at sf, 1.62 V and 105 C. At the ff_hot corner (1.98 V) it is 0.78%. A harmonic split there (scratch copy of the thd bench) puts 0.71% of compressive third harmonic in the second cell and 0.04% in the first. Which devices of the second cell give it when hot at that control was not separated. It stands in signoff/pending as crossing_thd.
+
+Supply power at maximum gain
+    The power bench held VCTRL at 1.2 V, where the chain drew 59.40 uW at tt. Every block but the splitter draws a fixed current, and in the splitter every PMOS copy of the steered current drawn from VDD has a twin that falls as it rises, except MW1P, the copy that fed the wide master MWD of the vg1p sink. The splitter drew 13.69 uA at VCTRL = 0.9 V and 14.40 uA at 1.5 V, so the chain drew 58.77 uW, 59.40 uW and 60.03 uW at 0.9 V, 1.2 V and 1.5 V. The power bench now runs all three controls and its row takes the largest. Attempts that were not kept:
+
+    1. MDB and MKUP as wide devices in weak inversion (W=20 L=8), so that ML1P copies MDB directly and MW1P and MWD go. The splitter's current became flat (58.67 uW at every control at tt, power bench). But in the kit's models a weak-inversion mirror's copy rises about 6% per volt of drain voltage, at L=8 and at L=20 alike, against 2.8% for the W=5 L=20 unit, and MKUP's drain at pup sits 0.4 V to 0.6 V above MDB's. Every pup copy then carried about 1.5% more at ff_hot, the lines moved by up to 10.5 mV at maximum gain, and the range at ff_hot fell from 43.4 dB to 42.7 dB on nominal devices (gain bench). In 20 samples at ff_hot its worst was 40.8 dB, on a draw that the two removed devices shift, so not the CI's draw of the design before.
+    2. ML1P as a direct W=5 L=20 copy of MDB as it stands. At an inversion level near 7 it leaves saturation above vg1p's 0.1 V, and vg1p at maximum gain rose by 20 mV to 34 mV (scratch operating points at the five corners).
+    3. MW1P as a quarter of MQUP (W=2.5 against W=10, with MWD at W=5 and ML1P at W=20), and then as four units in series. The width terms of the kit's threshold moved the first ratio far from a quarter (vg1p 58 mV to 99 mV low), and the series stack carried up to a fifth less than a quarter when cold (vg1p up to 20 mV high), both from scratch operating points.
+
+    The fix halves MW1P's share with unit devices only. MQUP is two units, and so are the pup copies ML1N, ML2AC and ML2BC, so MW1P, one unit, carries half the steered current into MWD, and ML1P is two MWD units. The splitter now draws 13.66 uA at VCTRL = 0.9 V and 14.02 uA at 1.5 V, and the chain at tt 58.70 uW, 59.02 uW and 59.34 uW (power bench). ML1N, at half the density, also carries more where it sits in triode: at maximum gain it has only 154 mV of VDD less vg1n at ss_cold (line_headroom), and vg1n rose there by 9 mV to 14 mV at ss_cold, ss_hot and sf_cold. The gain at maximum control rose by 0.2 dB to 0.3 dB at ss_cold and ss_hot, and the deviation from the dB-linear fit at ss_cold went from 1.00 dB to 1.04 dB. In a scratch copy of the design before the fix with five idle devices added to the splitter, so that ngspice draws the cells' mismatch in the same sequence, the second cell's common mode in 20 samples at tt, ss_cold and sf_cold came out the same as with the fix to 0.01 mV.

@@ -30,6 +30,7 @@ MFA, MFB fold sources, 2 units a side
 MCA, MCB fold cascodes, keep the pair drains near VDD - 0.2 V over the control range
 MDA, MDB mirror diodes of the steered current
 MKDN, MKUP copy into the PMOS master diodes MQDN, MQUP
+MQUP[2:1] two units, so that one unit, MW1P, carries half the steered current
 pup rises with VCTRL and pdn falls} 1430 560 0 0 0.25 0.25 {}
 T {vg1p line} 3470 -90 0 0 0.4 0.4 {}
 T {MS2R1 replica source, pair current
@@ -38,8 +39,9 @@ MPR replica of the second pair, 0.5 uA
 MRR1P R1p replica diode, sets the centre overdrive
 ML1PC complement, holds the replica current
 R1P1, R1P2 vg1p swing
-MW1P copy into the wide master MWD, deep weak inversion
-ML1P line sink, saturated down to 0.1 V
+MW1P one unit against MQUP's two, so half the steered current into the wide master MWD,
+deep weak inversion, which halves the splitter's supply rise towards maximum gain
+ML1P[2:1] line sink, two MWD units, saturated down to 0.1 V
 Cw_vg1p wire load estimate} 3470 880 0 0 0.25 0.25 {}
 T {vg1n line on the R1 source copy} 380 1210 0 0 0.4 0.4 {}
 T {MS1F follower on the R1 midpoint r1cm, matched to MS1D
@@ -48,7 +50,7 @@ MS1D diode, cancels the follower shift, so s1r follows r1cm
 MS1A[2:1] R1 source copy
 MS1R1 sink of the diode current
 MS1R[3:2] sink of the replica current, on RDS1[3:2] as every vbnr copy} 380 2240 0 0 0.25 0.25 {}
-T {ML1N line current, rises with VCTRL
+T {ML1N[2:1] line current, rises with VCTRL, two units as MQUP
 ML1NO feeds the partner offset, MO1N sinks it on RDO1N
 ML1NO W=9.6, 4% under a unit for its higher drain voltage than the cascoded master
 ML1NC complement, holds the replica current
@@ -60,7 +62,7 @@ Cw_vg1n wire load estimate} 1160 2240 0 0 0.25 0.25 {}
 T {vg2a and vg2b lines on the vcm copy} 2060 1210 0 0 0.4 0.4 {}
 T {ML2A line current, falls with VCTRL
 ML2AO feeds the partner offset, MO2A sinks it on RDO2A, W=9.6 as ML1NO
-ML2AC complement, holds the replica current
+ML2AC[2:1] complement, holds the replica current, two units as MQUP
 R2A1 to R2A4 vg2a swing
 R2AX1 to R2AX3 partner offset, 0.3 V
 MRR2A R2 replica diode, isolated p-well at yc
@@ -73,7 +75,7 @@ MYS[6:2] sink of the replica currents, on RDY[6:2]} 3040 2240 0 0 0.25 0.25 {}
 T {ML2B line current, falls with VCTRL
 ML2BO[1:0] one unit feeds the partner offset, which MO2B sinks on RDO2B,
 the other sets the centre offset for the narrower swing, both W=9.6 as ML1NO
-ML2BC complement, holds the replica current
+ML2BC[2:1] complement, holds the replica current, two units as MQUP
 R2B1, R2B2 vg2b swing
 R2BX1 to R2BX3 partner offset, 0.53 V at tt, so the
 4x wider partner stays off at maximum gain
@@ -857,7 +859,7 @@ sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 3180 420 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3130 80 0 1 {name=MQUP
+C {sky130_fd_pr/pfet_01v8.sym} 3130 80 0 1 {name=MQUP[2:1]
 W=10
 L=20
 nf=1
@@ -1004,7 +1006,7 @@ C {devices/capa.sym} 4180 600 0 0 {name=Cw_vg1p
 m=1
 value=20f}
 C {devices/lab_pin.sym} 4180 660 3 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4070 760 0 1 {name=ML1P
+C {sky130_fd_pr/nfet_01v8.sym} 4070 760 0 1 {name=ML1P[2:1]
 W=20
 L=8
 nf=1
@@ -1148,7 +1150,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 900 2060 0 0 {name=l75 sig_type=std_logic lab=vbnr}
 C {devices/lab_pin.sym} 1030 2060 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1380 0 0 {name=ML1N
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1380 0 0 {name=ML1N[2:1]
 W=10
 L=20
 nf=1
@@ -1414,7 +1416,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2260 1380 0 0 {name=l108 sig_type=std_logic lab=vbpr}
 C {devices/lab_pin.sym} 2390 1380 0 1 {name=l109 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2820 1380 0 0 {name=ML2AC
+C {sky130_fd_pr/pfet_01v8.sym} 2820 1380 0 0 {name=ML2AC[2:1]
 W=10
 L=20
 nf=1
@@ -1558,7 +1560,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 4080 1380 0 0 {name=l125 sig_type=std_logic lab=vbpr}
 C {devices/lab_pin.sym} 4210 1380 0 1 {name=l126 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1380 0 0 {name=ML2BC
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1380 0 0 {name=ML2BC[2:1]
 W=10
 L=20
 nf=1

@@ -31,36 +31,36 @@ Figures come from `signoff run signoff/frictiongain.toml` on this state of the p
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
 | Gain at maximum control | at least 26 dB | 35.4 dB | 31.6 dB (ff_hot) |
-| The same in mismatch, 20 samples | at least 26 dB | worst sample 33.6 dB (sigma 1.26 dB) | worst sample 32.8 dB at ss_hot, 30.0 dB at ff_hot |
-| Gain range | at least 40 dB | 47.9 dB | 43.4 dB (ff_hot) |
-| The same in mismatch, 20 samples | at least 40 dB | worst sample 46.0 dB | worst sample 42.7 dB at ss_hot, 41.8 dB at ff_hot |
-| Gain range, stretch | 50 dB, not binding | 47.9 dB | 43.4 dB (ff_hot), missed |
-| Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.59 dB | 1.00 dB (ss_cold) |
-| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 0.68 dB | |
-| -3 dB bandwidth at maximum gain | at least 40 kHz | 68.5 kHz | 45.4 kHz (ss_hot) |
-| THD, 400 mVpp out, maximum gain | at most 1% | 0.50% | 0.68% (ss_hot) |
-| The same at 0.85 V and 0.95 V input common mode | at most 1% | 0.52% | 0.69% (ss_hot, 0.95 V) |
-| The same in mismatch, 20 samples | at most 1% | 0.41% to 0.72%, none over | 0.58% to 0.85% at ss_hot, none over; 0.15% to 0.60% at sf_cold (outside CI) |
+| The same in mismatch, 20 samples | at least 26 dB | worst sample 33.0 dB (sigma 1.30 dB) | worst sample 32.6 dB at ss_hot, 29.7 dB at ff_hot |
+| Gain range | at least 40 dB | 47.9 dB | 43.3 dB (ff_hot) |
+| The same in mismatch, 20 samples | at least 40 dB | worst sample 46.3 dB | worst sample 43.3 dB at ss_hot, 42.1 dB at ff_hot |
+| Gain range, stretch | 50 dB, not binding | 47.9 dB | 43.3 dB (ff_hot), missed |
+| Deviation from the dB-linear fit, 36 dB window | at most 1.5 dB | 0.59 dB | 1.04 dB (ss_cold) |
+| The same in mismatch, 20 samples at tt | at most 1.5 dB | worst sample 0.65 dB | |
+| -3 dB bandwidth at maximum gain | at least 40 kHz | 68.7 kHz | 45.5 kHz (ss_hot) |
+| THD, 400 mVpp out, maximum gain | at most 1% | 0.49% | 0.68% (ss_hot) |
+| The same at 0.85 V and 0.95 V input common mode | at most 1% | 0.51% | 0.68% (ss_hot, 0.95 V) |
+| The same in mismatch, 20 samples | at most 1% | 0.31% to 0.68%, none over | 0.54% to 0.87% at ss_hot, none over; 0.12% to 0.60% at sf_cold (outside CI) |
 | Output level at which THD is judged | 392 mVpp to 408 mVpp | 400.0 mVpp | 399.98 mVpp to 400.00 mVpp at every corner and sample |
-| THD, 400 mVpp out, VCTRL = 1.2 V (the project's own row) | at most 1% | 0.43% | 0.78% (ff_hot) |
-| THD, 200 mVpp in, minimum gain | at most 1% | 0.49% | 0.81% (sf_cold) |
-| The same at 0.85 V and 0.95 V input common mode | at most 1% | 0.54% | 0.88% (ss_cold, 0.95 V) |
-| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 20.5 uVrms | 33.8 uVrms (ss_hot) |
-| Output offset at maximum gain, 20 samples | within +/-100 mV | -6.7 mV to +3.8 mV (sigma 2.2 mV) | -4.2 mV to +6.4 mV at ss_hot, -4.2 mV to +5.2 mV at ff_hot |
-| Servo high-pass corner, maximum gain (the project's own row) | at most 1 Hz | 0.59 Hz | 0.84 Hz (ff_hot) |
+| THD, 400 mVpp out, VCTRL = 1.2 V (the project's own row) | at most 1% | 0.43% | 0.79% (ff_hot) |
+| THD, 200 mVpp in, minimum gain | at most 1% | 0.48% | 0.81% (sf_cold) |
+| The same at 0.85 V and 0.95 V input common mode | at most 1% | 0.53% | 0.89% (ss_cold, 0.95 V) |
+| Input noise, 10 Hz to 20 kHz, maximum gain | at most 50 uVrms | 20.5 uVrms | 32.8 uVrms (ss_hot) |
+| Output offset at maximum gain, 20 samples | within +/-100 mV | -3.1 mV to +4.2 mV (sigma 2.1 mV) | -1.2 mV to +6.1 mV at ss_hot, -1.8 mV to +5.8 mV at ff_hot |
+| Servo high-pass corner, maximum gain (the project's own row) | at most 1 Hz | 0.58 Hz | 0.83 Hz (ff_hot) |
 | Gain at 10 Hz against 1 kHz (the project's own row) | at most 0.5 dB under | 0.05 dB over | 0.04 dB over (sf_cold) |
-| Servo settling from power-up to within 5 mV (the project's own row) | at most 2 s | 1.14 s | 1.72 s (ss_cold) |
+| Servo settling from power-up to within 5 mV (the project's own row) | at most 2 s | 1.14 s | 1.73 s (ss_cold) |
 | Phase margin, first cell's common-mode loop, worst of VCTRL = 0.9 V, 1.2 V and 1.5 V | at least 50 deg | 57.4 deg | 54.5 deg (ss_cold, 1.5 V) |
 | Phase margin, second cell's common-mode loop, the same | at least 50 deg | 69.4 deg | 65.1 deg (ff_hot) |
-| Start-up to both common modes within 20 mV of their final values | at most 1000 us | 58.5 us | 62.6 us (ss_hot) |
-| Steady output common-mode error of either cell against vcm | at most 25 mV | 6.4 mV | 10.8 mV (ff_hot, first cell); in 20-seed scratch operating points the second cell's reaches -25.2 mV in one sample at ss_cold, in signoff/pending |
-| Supply power, idle | at most 60 uW | 59.4 uW | tt only |
-| Transient gain span, control ramped | at least 40 dB | 47.8 dB | 43.3 dB (ff_hot) |
+| Start-up to both common modes within 20 mV of their final values | at most 1000 us | 60.8 us | 64.7 us (ss_hot) |
+| Steady output common-mode error of either cell against vcm | at most 25 mV | 6.4 mV | 10.8 mV (ff_hot, first cell); in 20 samples of the startup bench (outside CI) the second cell's reaches -26.8 mV at ss_cold and +28.6 mV at sf_cold, in signoff/pending |
+| Supply power, idle, largest of VCTRL = 0.9 V, 1.2 V and 1.5 V | at most 60 uW | 59.3 uW (at 1.5 V) | tt only |
+| Transient gain span, control ramped | at least 40 dB | 47.8 dB | 43.2 dB (ff_hot) |
 | Model against transistors, gain versus control | at most 1 dB | 0.10 dB | 0.18 dB (ss_cold) |
 
-An output offset servo around each cell (xschem/dc_servo.sch) nulls that cell's output offset: a PMOS pair senses the outputs, long mirror stacks integrate the difference on 36 pF, and a degenerated pair returns up to 41 nA a side, balanced in common mode by equal sinks. The first cell's fold bias is four parallel stacks, and its common-mode loop trims three eighths of the output branch, which holds its output common mode, R2's source, within 11 mV of vcm at every corner. Every NMOS copy of the splitter's local reference stands on 0.1 V of poly degeneration, which takes out most of the splitter's part in the triode floors' rise when hot. The second cell's input tails take their gate from a replica of one tail unit that stands at the tails' own headroom, so they carry their current also at sf_cold, and its common-mode sense tails have a replica line of their own at low current density, so that they stay near saturation there. Its output common mode is within 9 mV of vcm at every corner (it was 26.3 mV off at sf_cold, which held its common-mode sense off balance and raised THD at VCTRL = 1.2 V to 1.37% there). Each R2 element of both cells is a chain of short devices in series, which lowers its third harmonic in the kit's models (silicon may show less of it, doc/failures.rst). THD at maximum gain is 0.68% at the worst corner, at most 0.85% in every one of the CI's 20 samples at tt and ss_hot, and 0.15% to 0.60% in 20 samples at sf_cold (outside CI), where it went over 1% in 6 samples while the sense tails sat on vbp (doc/failures.rst). A second draw (`signoff sim signoff/frictiongain.toml thd --corner tt --samples 20 --seed 2`, and the same for gain at tt and ff_hot, outside CI) gives THD at maximum gain of 0.39% to 0.94% at tt (one die at 0.94%, not examined), an output offset of -4.4 mV to +4.2 mV (sigma 2.1 mV), a range of at least 45.9 dB at tt and 42.1 dB at ff_hot, and a maximum-gain sigma of 1.56 dB at tt, against 1.43 dB on that draw before the first cell's R2 was split into short devices, which sit lower in overdrive. On a die the second cell's output common mode spreads more than on nominal devices: in 20-seed scratch operating points its sigma is 11 mV to 14 mV at tt, ss_cold and sf_cold, and one sample at ss_cold reaches -25.2 mV. At sf_cold the sense tail on the high output still leaves saturation at the output's peaks when that common mode sits high, and there the second cell's own third harmonic turns expansive and cancels part of the first cell's. Both stand in signoff/pending, because no row of the specification covers them in mismatch. Supply power is 59.4 uW at tt against 60 uW.
+An output offset servo around each cell (xschem/dc_servo.sch) nulls that cell's output offset: a PMOS pair senses the outputs, long mirror stacks integrate the difference on 36 pF, and a degenerated pair returns up to 41 nA a side, balanced in common mode by equal sinks. The first cell's fold bias is four parallel stacks, and its common-mode loop trims three eighths of the output branch, which holds its output common mode, R2's source, within 11 mV of vcm at every corner. Every NMOS copy of the splitter's local reference stands on 0.1 V of poly degeneration, which takes out most of the splitter's part in the triode floors' rise when hot. The second cell's input tails take their gate from a replica of one tail unit that stands at the tails' own headroom, so they carry their current also at sf_cold, and its common-mode sense tails have a replica line of their own at low current density, so that they stay near saturation there. Its output common mode is within 9 mV of vcm at every corner (it was 26.3 mV off at sf_cold, which held its common-mode sense off balance and raised THD at VCTRL = 1.2 V to 1.37% there). Each R2 element of both cells is a chain of short devices in series, which lowers its third harmonic in the kit's models (silicon may show less of it, doc/failures.rst). THD at maximum gain is 0.68% at the worst corner, at most 0.87% in every one of the CI's 20 samples at tt and ss_hot, and 0.12% to 0.60% in 20 samples at sf_cold (outside CI), where it went over 1% in 6 samples while the sense tails sat on vbp (doc/failures.rst). A second draw (`signoff sim signoff/frictiongain.toml thd --corner tt --samples 20 --seed 2`, and the same for gain at tt and ff_hot, outside CI) gives THD at maximum gain of 0.38% to 0.73% at tt, an output offset of -4.7 mV to +4.5 mV (sigma 2.9 mV), a range of at least 45.4 dB at tt and 41.6 dB at ff_hot, and a maximum-gain sigma of 1.30 dB at tt. On a die the second cell's output common mode spreads more than on nominal devices: in 20 samples of the startup bench (`signoff sim signoff/frictiongain.toml startup --corner tt,ss_cold,sf_cold --samples 20`, outside CI) its sigma is 12 mV to 15 mV, and it reaches -26.8 mV at ss_cold and +28.6 mV at sf_cold. At sf_cold the sense tail on the high output still leaves saturation at the output's peaks when that common mode sits high, and there the second cell's own third harmonic turns expansive and cancels part of the first cell's. Both stand in signoff/pending, because no row of the specification covers them in mismatch. Supply power at tt is 58.7 uW at VCTRL = 0.9 V and 59.3 uW at 1.5 V against 60 uW (power bench of the sign-off run). The splitter's current rises towards maximum gain by half the steered current, which the vg1p line's sink draws from VDD, and VREF's own 0.8 uA into the vcm divider is not counted.
 
-The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 234.5 um by 115.6 um (27,119 um2). `signoff run signoff/vga_cell_n.toml` ends in `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's decks, an LVS match of its 98 devices, and the first cell's own bandwidth at maximum gain, loaded by the second cell and its own offset servo and driven by the real bias generator and splitter, of 384 kHz at tt, 354 kHz at ss_cold and 400 kHz at ff_hot (at least 160 kHz) from its extracted netlist.
+The first cell is drawn in Magic (layout/vga_cell_n.tcl) and takes 234.5 um by 115.6 um (27,119 um2). `signoff run signoff/vga_cell_n.toml` ends in `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's decks, an LVS match of its 98 devices, and the first cell's own bandwidth at maximum gain, loaded by the second cell and its own offset servo and driven by the real bias generator and splitter, of 385 kHz at tt, 356 kHz at ss_cold and 406 kHz at ff_hot (at least 160 kHz) from its extracted netlist.
 
 ![First gain cell layout](doc/img/vga_cell_n_layout.png)
 
