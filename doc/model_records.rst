@@ -20,43 +20,43 @@ Linearity at every corner and crossing
      - Linearity (dB)
      - Result
    * - tt
-     - 0.650
+     - 0.655
      - met
    * - ss_cold
-     - 1.056
+     - 1.106
      - met
    * - ss_hot
-     - 0.831
+     - 0.855
      - met
    * - ff_hot
-     - 0.760
+     - 0.751
      - met
    * - ss_hv_cold
-     - 0.757
+     - 0.764
      - met
    * - ff_lv_cold
-     - 0.850
+     - 0.876
      - met
    * - ff_lv_hot
-     - 0.805
+     - 0.830
      - met
    * - sf_cold
-     - 0.829
+     - 0.846
      - met
    * - sf_hot
-     - 0.717
+     - 0.743
      - met
    * - fs_cold
-     - 1.121
+     - 1.192
      - met
    * - fs_hot
-     - 0.894
+     - 0.916
      - met
    * - ss_rclow_cold
-     - 1.167
+     - 1.182
      - met
    * - ff_rchigh_hot
-     - 0.649
+     - 0.636
      - met
 
 Linearity in mismatch at tt
@@ -66,5 +66,5 @@ In mismatch, the gate lines and bias nodes come from the sample's own chain, but
 copies of the triode devices and of the source units take draws of their own, so
 each sample's laws are statistically like the chain's devices, not the same devices.
 
-200 fixed-seed samples: mean 0.660 dB, sigma 0.069 dB, from 0.480 dB to 0.886 dB (sample 120).
+200 fixed-seed samples: mean 0.660 dB, sigma 0.067 dB, from 0.461 dB to 0.863 dB (sample 29).
 Every sample meets the limit.
