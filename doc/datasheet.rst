@@ -41,7 +41,7 @@ VDD, VSS     supply    1.62 V to 1.98 V, 0 V                           at most 5
 INP, INN     input     common mode 0.9 V, +/-50 mV                     up to 200 mVpp differential at minimum gain,
                                                                        DC-coupled; the benches drive them through 1 kohm
 OUTP, OUTN   output    common mode 0.40 V (vcm), within 25 mV          400 mVpp differential at maximum gain;
-                                                                       2 pF on each side
+                                                                       at least 2 pF on each side
 VCTRL        input     0.9 V to 1.5 V                                  gain rises with VCTRL, mid-range at VREF
 VREF         input     1.2 V                                           about 0.8 uA by design (1.5 Mohm divider),
                                                                        not counted in the VDD figure
@@ -49,6 +49,10 @@ IBIAS        input     1 uA sunk from the pin                          sits abou
 ============ ========= =============================================== ==================================================
 
 The input common-mode tolerance of +/-50 mV is held by this datasheet: the gain and THD benches are also run at 0.85 V and 0.95 V (rows ``*_input_cm``).
+
+The inputs are DC-coupled, but the offset servos can null only a small differential DC input. Each servo returns at most 41 nA a side, which covers only a few millivolts of differential DC at the inputs at maximum gain. Beyond that the servos sit at their ends and the output leaves its operating point, so a source with more DC offset must be AC-coupled.
+
+The outputs must be loaded with at least 2 pF on each side. Both common-mode loops take part of their phase margin from that load: the phase margins in the results below are shown at 2 pF, and they fall with a lighter load.
 
 Using it in a schematic
 -----------------------

@@ -594,3 +594,21 @@ Supply power over the control range
      - minor
      - MW1P carries half the steered current: 59.34 uW at most.
      - row power, at three controls
+
+Application limits in the datasheet
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - The inputs read as DC-coupled and 2 pF as the largest load. The servos null only millivolts of DC, and a lighter load cuts the loops' phase margin.
+     - minor
+     - The ports section states both limits.
+     - none, documents only
