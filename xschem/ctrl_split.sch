@@ -30,7 +30,6 @@ MFA, MFB fold sources, 2 units a side
 MCA, MCB fold cascodes, keep the pair drains near VDD - 0.2 V over the control range
 MDA, MDB mirror diodes of the steered current
 MKDN, MKUP copy into the PMOS master diodes MQDN, MQUP
-MQUP[2:1] two units, so that one unit, MW1P, carries half the steered current
 pup rises with VCTRL and pdn falls} 1430 560 0 0 0.25 0.25 {}
 T {vg1p line} 3470 -90 0 0 0.4 0.4 {}
 T {MS2R1 replica source, pair current
